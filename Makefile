@@ -1,0 +1,65 @@
+CORNER ?= tt
+TEMP ?= 27
+VTX ?= 1.8
+CONFIG := signoff/biax_tier.toml
+CORNERS := tt ss_cold ss_hot ff_cold
+BENCHES := stream testmode offset regulation quiescent stability startup power rectifier holdopen
+PHASES ?= 2.8 2.9 3.0 3.1 3.2 3.3 3.4 3.5 3.6
+PYTHON ?= python3
+KIT_CELLS := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd
+LOGIC := build/logic
+
+export TMPDIR ?= /tmp
+
+.PHONY: all logic stimulus sim corners mc testmode phase test clean
+
+all: logic
+
+logic: $(LOGIC)/biax_logic.vvp $(LOGIC)/biax_logic.spice
+
+$(LOGIC)/cells.lib: $(KIT_CELLS)/lib/sky130_fd_sc_hd__tt_025C_1v80.lib
+	mkdir -p $(LOGIC)
+	cp $< $@
+
+$(LOGIC)/biax_logic.v $(LOGIC)/biax_logic.json: rtl/biax_logic.sv flow/synth.ys $(LOGIC)/cells.lib
+	yosys -q -l $(LOGIC)/synth.log -s flow/synth.ys
+
+$(LOGIC)/biax_logic.spice: $(LOGIC)/biax_logic.json biax/netlist.py
+	$(PYTHON) -m biax.netlist $< $(KIT_CELLS)/spice/sky130_fd_sc_hd.spice $@
+
+# the kit's cell models need a timescale, which the netlist does not carry
+$(LOGIC)/biax_logic.vvp: $(LOGIC)/biax_logic.v
+	printf '`timescale 1ns / 1ps\n' > $(LOGIC)/timescale.v
+	iverilog -g2012 -DFUNCTIONAL -DUNIT_DELAY= -o $@ -s biax_logic \
+	  $(KIT_CELLS)/verilog/primitives.v $(KIT_CELLS)/verilog/sky130_fd_sc_hd.v $(LOGIC)/timescale.v $<
+
+stimulus:
+	$(PYTHON) -m biax.stimulus benches/prbs_carrier.inc
+
+sim: logic
+	signoff sim $(CONFIG) stream --corner $(CORNER) --at temp=$(TEMP),vdd=$(VTX) \
+	  | tee build/sim.log | grep -o 'rail_min=[^,]*\|rail_max=[^,]*\|rect_peak=[^,]*\|bit_errors=[^,]*'
+
+corners: logic
+	for corner in $(CORNERS); do for bench in $(BENCHES); do \
+	  signoff sim $(CONFIG) $$bench --corner $$corner | head -n 1 || exit 1; done; done
+
+mc:
+	for corner in $(CORNERS); do \
+	  signoff sim $(CONFIG) offset --corner $$corner --samples 30 | tail -n 3 || exit 1; done
+	signoff sim $(CONFIG) regulation --corner tt --samples 30 | tail -n 3
+
+testmode: logic
+	for corner in $(CORNERS); do signoff sim $(CONFIG) testmode --corner $$corner | head -n 1 || exit 1; done
+
+phase: logic
+	for corner in $(CORNERS); do for phase in $(PHASES); do \
+	  printf '%s %s ns: ' $$corner $$phase; \
+	  signoff sim $(CONFIG) stream --corner $$corner --at clk_phase=$${phase}n | head -n 1 \
+	    | grep -o 'bit_errors=[^,]*' || echo 'no figure'; done; done
+
+test: logic
+	$(PYTHON) -m pytest -q tests
+
+clean:
+	rm -rf build

@@ -1,0 +1,40 @@
+"""Prints a bench's figures from the waveform its deck wrote in $SIGNOFF_DIR."""
+
+import os
+import sys
+from pathlib import Path
+
+from biax.measure import MeasureError, read_table, stream_figures, testmode_figures
+
+BENCHES = {
+    "stream": (stream_figures, ("vrail", "vrect", "rail_ok", "clk", "dout", "rxp", "rxn",
+                                "ngate_p", "ngate_n", "pgate_p", "pgate_n")),
+    "testmode": (testmode_figures, ("vrail", "rail_ok", "clk", "scan_en", "scan_out")),
+}
+
+
+def main(argv=None):
+    argv = sys.argv[1:] if argv is None else argv
+    if len(argv) != 1 or argv[0] not in BENCHES:
+        print(f"usage: python3 -m biax.post {{{','.join(BENCHES)}}}", file=sys.stderr)
+        return 2
+    bench = argv[0]
+    measure, needed = BENCHES[bench]
+    folder = Path(os.environ.get("SIGNOFF_DIR", "."))
+    try:
+        figures = measure(read_table(folder / f"{bench}.dat", needed))
+    except MeasureError as error:
+        report(error.figures)
+        print(f"{bench}: {error}; the figures that rest on it are not printed", file=sys.stderr)
+        return 1
+    report(figures)
+    return 0
+
+
+def report(figures):
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+
+
+if __name__ == "__main__":
+    sys.exit(main())

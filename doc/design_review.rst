@@ -1,0 +1,119 @@
+Design review
+=============
+
+The plan was reviewed before design by working concrete cases through it by hand, at the worst corner and with real loads. Sixteen findings (R1 to R16) changed the plan. A second reading of the plan and the specification gave five more cases (S1 to S5). The table gives each failing case, its severity, the fix taken in the design, and the run in this project that covers it. A run named here is a bench of ``signoff/biax_tier.toml`` unless stated otherwise.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 40 8 30 25
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - A cross-coupled rectifier with DC gates is an LC oscillator across the tank, and a crowbar from the reservoir when both terminals sit at the same level. With 1.70 V held on the reservoir it draws 0.6 to 1.7 mA.
+     - serious
+     - Gates coupled to the opposite terminal through capacitors and biased below threshold.
+     - ``quiescent`` (both coils attached, prints ``tank_swing_mv``), ``rectifier`` carrier-off case (``rect_off_ua``, ``tank_swing_mv`` at 1.95 V)
+   * - R2
+     - A clamp biased from the main reference is not ready when VRECT crosses 1.95 V at ff_cold, 22 to 31 ns after carrier-on.
+     - serious
+     - Clamp detector biased from VREF on a gate, working from 1.0 V.
+     - ``startup`` ramp case with the main bias held off (``clamp_ramp_peak_v``), ``stream`` ``rect_peak``
+   * - R3
+     - Without a soft start the pass device is fully on when the amplifier wakes and the rail follows VRECT above 1.38 V.
+     - serious
+     - Pass gate held at VRECT until the amplifier is biased, reference ramped from zero, release after the rail settles.
+     - ``stream`` ``rail_max`` and ``release``
+   * - R4
+     - The regulator at 50 uA needs about 10 pF of Miller capacitance, which neither the area nor the start-up budget carried.
+     - serious
+     - Compensation sized, budgets redone.
+     - ``stability`` at 50 uA and 0.8 mA
+   * - R5
+     - At ff_cold the shunt keeps sinking through each phase-reversal dip, the reservoir drops about 100 mV and the pass device starves the rail.
+     - serious
+     - Capacitor from VRECT to the pass gate.
+     - ``regulation`` ``rail_droop_mv`` (100 mV, 1 ns step), ``stream`` ``rail_min``
+   * - R6
+     - A bridge sized at tt is too weak at ss, and reversals idle the rectifier about 20 % of the time.
+     - serious
+     - Bridge sized for 28 ohm a leg at ss_hot, never changed per corner.
+     - ``stream`` at ss_hot and ss_cold, ``vrect_avg`` printed
+   * - R7
+     - The sampling phase moves with corner through the clock buffer and the MIM corner.
+     - serious
+     - Clock path of two inverters, CLK phase set once at tt in the middle of the swept window.
+     - ``make phase``
+   * - R8
+     - DOUT captured on the edge that changes it, and INJ landing on the sampling edge.
+     - serious
+     - Capture and injection on the falling edge, constrained in the flow.
+     - ``testmode``; flow slack rows (pending)
+   * - R9
+     - A kit flip-flop at 1.28 V and -40 C needs about 2 ns from clock to output.
+     - serious
+     - Test-mode rail forced at 1.50 V (1.44 V slow, 1.56 V ff_cold).
+     - ``testmode`` at vforce; flow slack rows (pending)
+   * - R10
+     - A hard switch that pins the inputs to VREF, opened at a random carrier phase, leaves up to 180 mV of error.
+     - serious
+     - PMOS switch with about 20 kohm, averaging the carrier.
+     - ``holdopen`` at four carrier phases (``first_bit_ok``, ``hold_residual_mv``)
+   * - R11
+     - A self-synchronising checker passes a stuck DOUT, and an injector held at one level biases the baseline.
+     - serious
+     - The checker counts seven zeros as an error, the injector idles with both drivers low.
+     - ``tests/test_logic.py`` stuck-DOUT cases (RTL and gate netlist), ``testmode``
+   * - R12
+     - The quiescent bench held VRECT below the operating point.
+     - minor
+     - VRECT held at 1.80 V.
+     - ``quiescent``
+   * - R13
+     - The start-up budget left out the load sink.
+     - minor
+     - Budget redone with the sink on.
+     - ``stream`` ``release`` at ss_hot and ss_cold
+   * - R14
+     - Two 1 Mohm bias resistors do not fit a 40 um core.
+     - minor
+     - Core planned at about 60 x 60 um.
+     - core area from the layout (pending)
+   * - R15
+     - In test mode VRECT is only back-fed from the forced rail, too low for the main bias, so a POR biased from it never releases.
+     - serious
+     - The POR runs from VRAIL and biases itself from VREF.
+     - ``testmode`` at every corner, ``release_ns`` printed
+   * - R16
+     - Bias currents drawn from VREF through its 1 kohm source shift the rail by 29 to 58 mV.
+     - serious
+     - VREF drives gates only.
+     - ``quiescent`` ``vref_ua``, ``regulation`` ``rail_v``
+   * - S1
+     - AC-coupled rectifier gates swing below VSS and above VRECT, so gate to drain reaches about 2.4 V at ff_cold.
+     - serious
+     - See the rectifier notes in the datasheet.
+     - ``rectifier`` and ``stream`` ``rect_stress_v``
+   * - S2
+     - A 10 pF Miller capacitor on a 30 uA tail slews the rail at 3 mV/ns, so the rail needs over 400 ns to come up.
+     - serious
+     - Start-up boost of the amplifier tail, removed when the POR comparator trips.
+     - ``stream`` ``release``, ``quiescent``
+   * - S3
+     - The first captures after reset hold decisions made before injection, so a part whose idle decision is 1 counts an error.
+     - serious
+     - The checker ignores the first 16 captures.
+     - ``tests/test_logic.py`` with the idle decision at 0 and at 1
+   * - S4
+     - With mismatch a release threshold near 1.25 V can lie above a good rail, which then never releases.
+     - serious
+     - Release threshold lowered, the POR added to ``regulation``.
+     - ``regulation`` ``por_margin_v`` over 30 seeds
+   * - S5
+     - No bench uses the extracted sense-amplifier core, so a layout fault would pass every row.
+     - serious
+     - Not built yet: ``stream`` and ``offset`` must take the core netlist extracted in the same run once the core is drawn, with a configuration of kind analog for DRC and LVS.
+     - listed in ``signoff/pending``

@@ -1,0 +1,48 @@
+.subckt rectifier rxp rxn vrect vss
+
+* switches, each gate driven from the opposite terminal
+xmnp rxp ngate_p vss vss sky130_fd_pr__nfet_01v8 w=100 l=0.15 nf=10 ad=12.3 as=15.2 pd=126 ps=157
+xmnn rxn ngate_n vss vss sky130_fd_pr__nfet_01v8 w=100 l=0.15 nf=10 ad=12.3 as=15.2 pd=126 ps=157
+xmpp rxp pgate_p vrect vrect sky130_fd_pr__pfet_01v8 w=240 l=0.15 nf=24 ad=34.8 as=36.3 pd=366 ps=381
+xmpn rxn pgate_n vrect vrect sky130_fd_pr__pfet_01v8 w=240 l=0.15 nf=24 ad=34.8 as=36.3 pd=366 ps=381
+
+* gate coupling
+* both dividers pass about half of the terminal swing, because more swing raises the
+* gate-to-drain voltage of the off device
+xccnp rxn ngate_p sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+xccnn rxp ngate_n sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+xcdnp ngate_p vss sky130_fd_pr__cap_mim_m3_1 w=3.9 l=3.9
+xcdnn ngate_n vss sky130_fd_pr__cap_mim_m3_1 w=3.9 l=3.9
+xccpp rxn pgate_p sky130_fd_pr__cap_mim_m3_1 w=15.8 l=15.8
+xccpn rxp pgate_n sky130_fd_pr__cap_mim_m3_1 w=15.8 l=15.8
+xcdpp pgate_p vrect sky130_fd_pr__cap_mim_m3_1 w=11.2 l=11.2
+xcdpn pgate_n vrect sky130_fd_pr__cap_mim_m3_1 w=11.2 l=11.2
+
+* gate bias feeds
+xrgnp ngate_p nbias vss sky130_fd_pr__res_high_po w=0.35 l=30
+xrgnn ngate_n nbias vss sky130_fd_pr__res_high_po w=0.35 l=30
+xrgpp pgate_p pbias vss sky130_fd_pr__res_high_po w=0.35 l=30
+xrgpn pgate_n pbias vss sky130_fd_pr__res_high_po w=0.35 l=30
+
+* threshold references
+* one branch for each type, so each needs only its own threshold of vrect and the
+* switches are biased during start-up
+* with the carrier off the pmos pair, biased close to threshold, holds the coil near vrect,
+* so the nmos offset alone sets the idle current; the pmos pair sees almost no drain voltage
+xpref pbias pref vrect vrect sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.6 ps=16.6
+xrsp pbias pref vss sky130_fd_pr__res_high_po w=0.35 l=60
+xrlp pref vss vss sky130_fd_pr__res_high_po w=0.35 l=1400
+xrln vrect nref vss sky130_fd_pr__res_high_po w=0.35 l=1500
+xrsn nref nbias vss sky130_fd_pr__res_high_po w=0.35 l=250
+xnref nbias nref vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xdcn nbias vss sky130_fd_pr__cap_mim_m3_1 w=15.8 l=15.8
+xdcp pbias vrect sky130_fd_pr__cap_mim_m3_1 w=15.8 l=15.8
+
+* reservoir
+xres vrect vss sky130_fd_pr__cap_mim_m3_1 w=173 l=173
+
+* wire loads
+cwp rxp vss 15f
+cwn rxn vss 15f
+cwr vrect vss 50f
+.ends

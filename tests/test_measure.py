@@ -1,0 +1,190 @@
+import numpy as np
+import pytest
+
+from biax import measure
+from biax.measure import MeasureError
+from biax.prbs import prbs7
+
+STEP = 10e-12
+
+
+def square(time, period, delay, high):
+    phase = np.mod(time - delay, period) / period
+    return np.where((time >= delay) & (phase < 0.5), high, 0.0)
+
+
+def stream_table(release=100e-9, end=400e-9, flips=(), rail_dips=(), clock_delay=3.4e-9):
+    """A receiver that decides every transmitted bit, with a chosen release and rail."""
+    time = np.arange(0, end, STEP)
+    rail = np.full_like(time, 1.30)
+    rail[time < 50e-9] = time[time < 50e-9] / 50e-9 * 1.30
+    for when, depth in rail_dips:
+        rail[np.abs(time - when) < 1e-9] = 1.30 - depth
+    rail_ok = np.where(time >= release, rail, 0.0)
+    clock = square(time, 4e-9, clock_delay, 1.30)
+    bits = prbs7(int(end / 4e-9) + 2)
+    dout = np.zeros_like(time)
+    for edge in np.arange(clock_delay, end, 4e-9):
+        index = int((edge - measure.SAMPLE_LAG_S) // 4e-9)
+        value = bits[index] ^ (index in flips)
+        dout[(time > edge + 0.3e-9) & (time <= edge + 4.3e-9)] = value * 1.30
+    rectified = np.full_like(time, 1.80)
+    rectified[np.abs(time - 20e-9) < 1e-9] = 1.93
+    carrier = 0.9 + 0.95 * np.sin(2 * np.pi * 1e9 * time)
+    table = {"time": time, "vrail": rail, "rail_ok": rail_ok, "clk": clock,
+             "dout": dout, "vrect": rectified, "rxp": carrier, "rxn": 1.8 - carrier}
+    table["ngate_p"] = 0.3 + 0.4 * (table["rxn"] - 0.9)
+    table["ngate_n"] = 0.3 + 0.4 * (table["rxp"] - 0.9)
+    table["pgate_p"] = 1.3 + 0.4 * (table["rxn"] - 0.9)
+    table["pgate_n"] = 1.3 + 0.4 * (table["rxp"] - 0.9)
+    return table
+
+
+def test_crossings_interpolate_and_keep_direction():
+    time = np.array([0.0, 1.0, 2.0, 3.0])
+    signal = np.array([0.0, 1.0, 0.0, 1.0])
+    assert measure.crossings(time, signal, 0.25) == pytest.approx([0.25, 2.25])
+    assert measure.crossings(time, signal, 0.25, rising=False) == pytest.approx([1.75])
+
+
+def test_clean_stream():
+    figures = measure.stream_figures(stream_table())
+    assert figures["release_ns"] == pytest.approx(100, abs=0.05)
+    assert figures["bit_errors"] == 0
+    assert figures["first_bit_ok"] == 1
+    assert figures["bits"] == 74
+    assert figures["rect_peak"] == pytest.approx(1.93)
+    assert figures["rail_min"] == pytest.approx(1.30)
+
+
+def test_release_is_not_doubled_or_halved():
+    figures = measure.stream_figures(stream_table(release=180e-9))
+    assert figures["release_ns"] == pytest.approx(180, abs=0.05)
+
+
+def test_flipped_bits_are_counted():
+    edges = np.arange(3.4e-9, 400e-9, 4e-9)
+    first = int((edges[edges > 100e-9][0] - measure.SAMPLE_LAG_S) // 4e-9)
+    figures = measure.stream_figures(stream_table(flips={first, first + 20, first + 21}))
+    assert figures["bit_errors"] == 3
+    assert figures["first_bit_ok"] == 0
+
+
+def test_inverted_receiver_fails_every_bit():
+    table = stream_table()
+    table["dout"] = 1.30 - table["dout"]
+    figures = measure.stream_figures(table)
+    assert figures["bit_errors"] == figures["bits"]
+
+
+def test_rail_extremes_in_either_order():
+    early_low = measure.stream_figures(stream_table(rail_dips=[(150e-9, 0.09), (300e-9, 0.04)]))
+    late_low = measure.stream_figures(stream_table(rail_dips=[(150e-9, 0.04), (300e-9, 0.09)]))
+    assert early_low["rail_min"] == pytest.approx(1.21)
+    assert late_low["rail_min"] == pytest.approx(1.21)
+
+
+def test_dip_before_release_is_outside_the_window():
+    figures = measure.stream_figures(stream_table(rail_dips=[(80e-9, 0.2)]))
+    assert figures["rail_min"] == pytest.approx(1.30)
+
+
+def test_no_release_gives_no_bit_figures():
+    table = stream_table()
+    table["rail_ok"] = np.zeros_like(table["time"])
+    with pytest.raises(MeasureError) as caught:
+        measure.stream_figures(table)
+    assert set(caught.value.figures) == {"rect_peak", "rect_stress_v"}
+
+
+def test_no_clock_gives_no_decision():
+    table = stream_table()
+    table["clk"] = np.zeros_like(table["time"])
+    with pytest.raises(MeasureError):
+        measure.stream_figures(table)
+
+
+def scan_table(count, release=40e-9, scan_start_edge=120):
+    """A test-mode run whose counter holds count when scan_en rises."""
+    end = (scan_start_edge + 12) * 4e-9
+    time = np.arange(0, end, STEP)
+    delay = 1.0e-9
+    clock = square(time, 4e-9, delay, 1.5)
+    scan_start = delay + scan_start_edge * 4e-9 - 1e-9
+    scan_enable = np.where(time >= scan_start, 1.5, 0.0)
+    scan_out = np.zeros_like(time)
+    for position in range(8):
+        bit = (count >> (7 - position)) & 1
+        begin = scan_start + (position - 1) * 4e-9 + 2e-9 if position else 0.0
+        scan_out[time >= begin] = bit * 1.5
+    return {"time": time, "vrail": np.full_like(time, 1.5), "clk": clock,
+            "rail_ok": np.where(time >= release, 1.5, 0.0),
+            "scan_en": scan_enable, "scan_out": scan_out}
+
+
+@pytest.mark.parametrize("count", [0, 1, 5, 160, 255])
+def test_scan_count_most_significant_first(count):
+    assert measure.testmode_figures(scan_table(count))["bit_errors"] == count
+
+
+def test_checked_bits_count_from_the_warm_up():
+    figures = measure.testmode_figures(scan_table(0, release=40e-9, scan_start_edge=160))
+    falling_after_release = [t for t in np.arange(3e-9, 160 * 4e-9, 4e-9) if t > 40e-9]
+    scan_start = 1e-9 + 160 * 4e-9 - 1e-9
+    expected = len([t for t in falling_after_release[18:] if t < scan_start])
+    assert figures["bits"] == expected
+    assert figures["release_ns"] == pytest.approx(40, abs=0.05)
+
+
+def test_scan_cut_short_fails():
+    table = scan_table(3)
+    keep = table["time"] < table["time"][-1] - 30e-9
+    with pytest.raises(MeasureError):
+        measure.testmode_figures({name: values[keep] for name, values in table.items()})
+
+
+def write(path, text):
+    path.write_text(text)
+    return path
+
+
+def test_read_table(tmp_path):
+    path = write(tmp_path / "a.dat", " time a\n 0 1\n 1e-9 2\n 2e-9 3\n")
+    table = measure.read_table(path, ("a",))
+    assert table["a"] == pytest.approx([1, 2, 3])
+    assert table["time"][-1] == pytest.approx(2e-9)
+
+
+@pytest.mark.parametrize("text", [
+    "",
+    " time a\n 0 1\n 1e-9 x\n 2e-9 3\n",
+    " time a\n 0 1\n 1e-9\n 2e-9 3\n",
+    " time a\n 0 1\n 2e-9 2\n 1e-9 3\n",
+])
+def test_garbled_tables_fail(tmp_path, text):
+    with pytest.raises(MeasureError):
+        measure.read_table(write(tmp_path / "a.dat", text))
+
+
+def test_missing_column_and_file_fail(tmp_path):
+    path = write(tmp_path / "a.dat", " time a\n 0 1\n 1e-9 2\n 2e-9 3\n")
+    with pytest.raises(MeasureError):
+        measure.read_table(path, ("b",))
+    with pytest.raises(MeasureError):
+        measure.read_table(tmp_path / "none.dat")
+
+
+def test_stress_is_the_largest_terminal_pair():
+    figures = measure.stream_figures(stream_table())
+    # pmos source at the 1.93 V reservoir spike while its drain sits 0.05 V below vss
+    assert figures["rect_stress_v"] == pytest.approx(1.93 + 0.05, abs=0.01)
+
+
+@pytest.mark.parametrize("device", ["ngate_p", "pgate_n"])
+def test_stress_spike_found_on_either_device(device):
+    table = stream_table()
+    spike = np.abs(table["time"] - 300e-9) < 20e-12
+    table[device] = np.where(spike, -1.5 if device == "ngate_p" else 3.5, table[device])
+    stress = measure.stream_figures(table)["rect_stress_v"]
+    expected = 1.5 + table["rxp"][spike].max() if device == "ngate_p" else 3.5 - table["rxn"][spike].min()
+    assert stress == pytest.approx(expected, abs=0.01)
