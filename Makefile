@@ -37,7 +37,7 @@ stimulus:
 	$(PYTHON) -m biax.stimulus benches/prbs_carrier.inc
 
 sim: logic
-	signoff sim $(CONFIG) stream --corner $(CORNER) --at temp=$(TEMP),vdd=$(VTX) \
+	signoff sim $(CONFIG) stream --corner $(CORNER) --at temp=$(TEMP) --at vdd=$(VTX) \
 	  | tee build/sim.log | grep -o 'rail_min=[^,]*\|rail_max=[^,]*\|rect_peak=[^,]*\|bit_errors=[^,]*'
 
 corners: logic
@@ -53,10 +53,16 @@ testmode: logic
 	for corner in $(CORNERS); do signoff sim $(CONFIG) testmode --corner $$corner | head -n 1 || exit 1; done
 
 phase: logic
-	for corner in $(CORNERS); do for phase in $(PHASES); do \
-	  printf '%s %s ns: ' $$corner $$phase; \
-	  signoff sim $(CONFIG) stream --corner $$corner --at clk_phase=$${phase}n | head -n 1 \
-	    | grep -o 'bit_errors=[^,]*' || echo 'no figure'; done; done
+	for corner in $(CORNERS); do \
+	  window=""; \
+	  for phase in $(PHASES); do \
+	    errors=$$(signoff sim $(CONFIG) stream --corner $$corner --at clk_phase=$${phase}n | head -n 1 \
+	      | grep -o 'bit_errors=[0-9]*' | cut -d= -f2); \
+	    echo "$$corner $$phase ns: $${errors:-no figure}"; \
+	    if [ "$$errors" = 0 ]; then window="$$window $$phase"; fi; \
+	  done; \
+	  echo "$$corner error-free CLK phases (ns):$${window:- none}"; \
+	done
 
 test: logic
 	$(PYTHON) -m pytest -q tests

@@ -20,7 +20,7 @@ The plan was reviewed before design by working concrete cases through it by hand
    * - R2
      - A clamp biased from the main reference is not ready when VRECT crosses 1.95 V at ff_cold, 22 to 31 ns after carrier-on.
      - serious
-     - Clamp detector biased from VREF on a gate, working from 1.0 V.
+     - Clamp detector biased from VREF on a gate, working from 1.0 V, with a fast level path near 1.85 V. The stream's peak is met (1.948 V at ff_cold), but the 85 mV/ns ramp case still peaks at 2.02 to 2.10 V and is listed in ``signoff/pending``.
      - ``startup`` ramp case with the main bias held off (``clamp_ramp_peak_v``), ``stream`` ``rect_peak``
    * - R3
      - Without a soft start the pass device is fully on when the amplifier wakes and the rail follows VRECT above 1.38 V.
@@ -35,8 +35,8 @@ The plan was reviewed before design by working concrete cases through it by hand
    * - R5
      - At ff_cold the shunt keeps sinking through each phase-reversal dip, the reservoir drops about 100 mV and the pass device starves the rail.
      - serious
-     - Capacitor from VRECT to the pass gate.
-     - ``regulation`` ``rail_droop_mv`` (100 mV, 1 ns step), ``stream`` ``rail_min``
+     - Capacitor from VRECT to the pass gate, and the compensation current fed through a cascode node so the gate follows the reservoir. The droop after a 100 mV, 1 ns step fell from 75 mV to 10 mV at tt and 35 mV at ss_hot.
+     - ``regulation`` ``rail_droop_mv`` (100 mV, 1 ns step), ``sequence`` strong-link case, ``stream`` ``rail_min``
    * - R6
      - A bridge sized at tt is too weak at ss, and reversals idle the rectifier about 20 % of the time.
      - serious
@@ -45,7 +45,7 @@ The plan was reviewed before design by working concrete cases through it by hand
    * - R7
      - The sampling phase moves with corner through the clock buffer and the MIM corner.
      - serious
-     - Clock path of two inverters, CLK phase set once at tt in the middle of the swept window.
+     - Clock path of two inverters, CLK phase set once at tt in the middle of the swept window (3.2 ns in a 3.0 to 3.4 ns window, recorded in the README).
      - ``make phase``
    * - R8
      - DOUT captured on the edge that changes it, and INJ landing on the sampling edge.
@@ -95,13 +95,13 @@ The plan was reviewed before design by working concrete cases through it by hand
    * - S1
      - AC-coupled rectifier gates swing below VSS and above VRECT, so gate to drain reaches about 2.4 V at ff_cold.
      - serious
-     - See the rectifier notes in the datasheet.
-     - ``rectifier`` and ``stream`` ``rect_stress_v``
+     - Not fixed. The clamp level was lowered from 1.85 to 1.72 V and the gate coupling passes about half the swing, but the off switch still sees the reservoir plus both conduction drops. Three rectifier attempts are recorded in the design failure notes; the row is unmet at 2.40 V (ff_cold) and listed in ``signoff/pending``.
+     - ``stream`` ``rect_stress_v``, ``rectifier`` ``rect_stress_v``
    * - S2
      - A 10 pF Miller capacitor on a 30 uA tail slews the rail at 3 mV/ns, so the rail needs over 400 ns to come up.
      - serious
-     - Start-up boost of the amplifier tail, removed when the POR comparator trips.
-     - ``stream`` ``release``, ``quiescent``
+     - Start-up boost of the amplifier tail, held until release and faded over some tens of ns, with the compensation moved to a cascode node so the rail no longer follows the reservoir.
+     - ``stream`` ``release`` (206 ns at tt), ``sequence``, ``quiescent``
    * - S3
      - The first captures after reset hold decisions made before injection, so a part whose idle decision is 1 counts an error.
      - serious
@@ -110,7 +110,7 @@ The plan was reviewed before design by working concrete cases through it by hand
    * - S4
      - With mismatch a release threshold near 1.25 V can lie above a good rail, which then never releases.
      - serious
-     - Release threshold lowered, the POR added to ``regulation``.
+     - Release threshold lowered to about 1.16 V, the POR added to ``regulation``.
      - ``regulation`` ``por_margin_v`` over 30 seeds
    * - S5
      - No bench uses the extracted sense-amplifier core, so a layout fault would pass every row.
