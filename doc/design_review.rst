@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before design by working concrete cases through it by hand, at the worst corner and with real loads. Sixteen findings (R1 to R16) changed the plan. A second reading of the plan and the specification gave five more cases (S1 to S5). The table gives each failing case, its severity, the fix taken in the design, and the run in this project that covers it. A run named here is a bench of ``signoff/biax_tier.toml`` unless stated otherwise.
+The plan was checked before design against concrete cases worked through its equations, at the worst corner and with real loads, with nothing simulated. Sixteen findings (R1 to R16) changed the plan. A second reading of the plan and the specification gave five more cases (S1 to S5). The table gives each failing case, its severity, the fix taken in the design, and the run in this project that covers it. A run named here is a bench of ``signoff/biax_tier.toml`` unless stated otherwise.
 
 .. list-table::
    :header-rows: 1
