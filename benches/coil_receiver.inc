@@ -1,0 +1,20 @@
+* the receiver over the coil pair in normal operation, shared by stream and power
+.include spice/biax_rx.spice
+.include benches/tx_link.spice
+.include benches/logic_idle.spice
+.include benches/prbs_carrier.inc
+
+* transmitter
+rdata data_source data 50
+vtx vtx 0 {vdd}
+xtx data vtx rxp rxn 0 tx_link
+
+* receiver
+xrx rxp rxn vrail vref 0 clk dout rail_ok test_en scan_en scan_in scan_out biax_rx
+vreference reference 0 0.9
+rreference reference vref 1k
+vclock clock 0 pulse(0 {vrail} {clk_phase} 50p 50p 1.95n 4n)
+rclock clock clk 50
+vtest test_en 0 0
+vscan_enable scan_en 0 0
+vscan_in scan_in 0 0
