@@ -5,13 +5,18 @@ CONFIG := signoff/biax_tier.toml
 CORNERS := tt ss_cold ss_hot ff_cold
 BENCHES := stream testmode offset regulation quiescent stability startup power rectifier holdopen
 PHASES ?= 2.8 2.9 3.0 3.1 3.2 3.3 3.4 3.5 3.6
+PHASE_LIST = $(subst $(space),$(comma),$(addsuffix n,$(PHASES)))
+JOBS ?= 8
+empty :=
+space := $(empty) $(empty)
+comma := ,
 PYTHON ?= python3
 KIT_CELLS := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd
 LOGIC := build/logic
 
 export TMPDIR ?= /tmp
 
-.PHONY: all logic stimulus sim corners mc testmode phase test clean
+.PHONY: all logic stimulus sim corners mc testmode phase plots test clean
 
 all: logic
 
@@ -52,17 +57,19 @@ mc:
 testmode: logic
 	for corner in $(CORNERS); do signoff sim $(CONFIG) testmode --corner $$corner | head -n 1 || exit 1; done
 
+# one sweep a corner, the phase steps in parallel
 phase: logic
+	mkdir -p build/phase
 	for corner in $(CORNERS); do \
-	  window=""; \
-	  for phase in $(PHASES); do \
-	    errors=$$(signoff sim $(CONFIG) stream --corner $$corner --at clk_phase=$${phase}n | head -n 1 \
-	      | grep -o 'bit_errors=[0-9]*' | cut -d= -f2); \
-	    echo "$$corner $$phase ns: $${errors:-no figure}"; \
-	    if [ "$$errors" = 0 ]; then window="$$window $$phase"; fi; \
-	  done; \
-	  echo "$$corner error-free CLK phases (ns):$${window:- none}"; \
+	  signoff sim $(CONFIG) stream --corner $$corner --at clk_phase=$(PHASE_LIST) -j $(JOBS) \
+	    --out build/phase/$$corner > build/phase/$$corner.log || exit 1; \
 	done
+	cat $(foreach corner,$(CORNERS),build/phase/$(corner).log) | $(PYTHON) -m biax.phase | tee build/phase/window.txt
+
+plots: logic
+	signoff sim $(CONFIG) stream --corner ff_cold --out build/plots/stream_ff_cold -j 1 | head -n 1
+	$(PYTHON) -m biax.plots build/plots/stream_ff_cold/spec/stream/ff_cold/stream.dat doc/startup_ff_cold.png \
+	  --title "start-up at ff_cold, stream bench, schematic"
 
 test: logic
 	$(PYTHON) -m pytest -q tests

@@ -133,6 +133,7 @@ def stream_figures(table, bits=None):
     figures["release_ns"] = release * 1e9
     figures["rail_min"] = float(np.min(rail[window]))
     figures["rail_max"] = float(np.max(rail[window]))
+    figures["vrect_min"] = float(np.min(rectified[window]))
     figures["vrect_avg"] = float(np.trapezoid(rectified[window], time[window]) / (time[-1] - release))
 
     made = decisions(time, table["clk"], table["dout"], rail, release)

@@ -13,7 +13,7 @@ def square(time, period, delay, high):
     return np.where((time >= delay) & (phase < 0.5), high, 0.0)
 
 
-def stream_table(release=100e-9, end=400e-9, flips=(), rail_dips=(), clock_delay=3.4e-9):
+def stream_table(release=100e-9, end=400e-9, flips=(), rail_dips=(), clock_delay=3.4e-9, rect_dips=()):
     """A receiver that decides every transmitted bit, with a chosen release and rail."""
     time = np.arange(0, end, STEP)
     rail = np.full_like(time, 1.30)
@@ -30,6 +30,8 @@ def stream_table(release=100e-9, end=400e-9, flips=(), rail_dips=(), clock_delay
         dout[(time > edge + 0.3e-9) & (time <= edge + 4.3e-9)] = value * 1.30
     rectified = np.full_like(time, 1.80)
     rectified[np.abs(time - 20e-9) < 1e-9] = 1.93
+    for when, depth in rect_dips:
+        rectified[np.abs(time - when) < 1e-9] = 1.80 - depth
     carrier = 0.9 + 0.95 * np.sin(2 * np.pi * 1e9 * time)
     table = {"time": time, "vrail": rail, "rail_ok": rail_ok, "clk": clock,
              "dout": dout, "vrect": rectified, "rxp": carrier, "rxn": 1.8 - carrier}
@@ -188,3 +190,12 @@ def test_stress_spike_found_on_either_device(device):
     stress = measure.stream_figures(table)["rect_stress_v"]
     expected = 1.5 + table["rxp"][spike].max() if device == "ngate_p" else 3.5 - table["rxn"][spike].min()
     assert stress == pytest.approx(expected, abs=0.01)
+
+
+def test_reservoir_minimum_in_either_order_and_after_release():
+    early_low = measure.stream_figures(stream_table(rect_dips=[(150e-9, 0.30), (300e-9, 0.10)]))
+    late_low = measure.stream_figures(stream_table(rect_dips=[(150e-9, 0.10), (300e-9, 0.30)]))
+    before = measure.stream_figures(stream_table(rect_dips=[(60e-9, 0.70), (200e-9, 0.20)]))
+    assert early_low["vrect_min"] == pytest.approx(1.50)
+    assert late_low["vrect_min"] == pytest.approx(1.50)
+    assert before["vrect_min"] == pytest.approx(1.60)
