@@ -10,10 +10,10 @@ vdata data 0 0
 xtx data vtx rxp rxn 0 tx_link
 
 * receiver, no load, logic in reset
-* the reservoir is held just under the clamp's 1.72 V knee, where the receiver runs at tt;
+* the reservoir is held just under the clamp's 1.6 V level, where the receiver runs;
 * above it the shunt sinks the excess link power, which is not quiescent current
 xrx rxp rxn vrail vref 0 clk dout rail_ok test_en scan_en scan_in scan_out biax_rx
-vhold xrx.vrect 0 1.70
+vhold xrx.vrect 0 1.55
 vreference reference 0 0.9
 rreference reference vref 1k
 vclock clock 0 pulse(0 {vrail} 1n 50p 50p 1.95n 4n)

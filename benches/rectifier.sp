@@ -28,18 +28,21 @@ xloadhold rxphold rxnhold 0 rx_load
 xrecthold rxphold rxnhold vrecthold 0 rectifier
 vhold vrecthold 0 1.6
 
-* stress with reversals on and vrect held at 1.75 v, where the shunt clamp holds it in the receiver
+* stress with reversals on and vrect held at 1.6 v, the shunt clamp's level
 * vrect is ramped up with the carrier, because the reservoir is charged only by the carrier
 * and a carrier starting onto a full reservoir would step the coil common mode by vrect/2
 xtxstress reversing vtx rxpstress rxnstress 0 tx_link
 xloadstress rxpstress rxnstress 0 rx_load
 xrectstress rxpstress rxnstress vrectstress 0 rectifier
-vstress vrectstress 0 pwl(0 0 50n 1.75)
+vstress vrectstress 0 pwl(0 0 50n 1.6)
 
-* start-up and average with the 0.68 ma sink, reversals on
+* start-up and average with the 0.68 ma sink and the shunt clamp, reversals on
 xtxsink reversing vtx rxpsink rxnsink 0 tx_link
 xloadsink rxpsink rxnsink 0 rx_load
 xrectsink rxpsink rxnsink vrectsink 0 rectifier
+xclampsink vrectsink vref 0 vrectsink clamp
+vreference reference 0 0.9
+rreference reference vref 1k
 vsinksupply sinksupply 0 1.8
 isinkref sinksupply sinkgate 0.68m
 xsinkref sinkgate sinkgate 0 0 sky130_fd_pr__nfet_01v8 w=20 l=1 ad=2.9 as=2.9 pd=40.58 ps=40.58
@@ -53,7 +56,7 @@ voff vrectoff 0 1.95
 
 .control
 set num_threads=1
-save vtx i(vhold) i(voff) vrectsink rxpoff rxnoff vrectstress rxpstress rxnstress
+save i(vhold) i(voff) vrectsink rxpoff rxnoff vrectstress rxpstress rxnstress
 + xrectstress.ngate_p xrectstress.ngate_n xrectstress.pgate_p xrectstress.pgate_n
 + xrectstress.nbias xrectstress.nref xrectstress.pbias xrectstress.pref
 tran 10p 400n 0 20p
@@ -70,13 +73,9 @@ if sink_peak > 1.5
   echo "rect_rise_ns = $&rect_rise_ns"
 end
 
-* without the clamp vrect runs past 1.95 v at tt and ff_cold, so the average is taken at the slow corners only
-let supply = vtx[0]
-if supply < 1.7
-  meas tran sink_avg avg v(vrectsink) from=300n to=400n
-  let vrect_avg = sink_avg
-  echo "vrect_avg = $&vrect_avg"
-end
+meas tran sink_avg avg v(vrectsink) from=300n to=400n
+let vrect_avg = sink_avg
+echo "vrect_avg = $&vrect_avg"
 
 let vr = v(vrectstress)
 let rp = v(rxpstress)

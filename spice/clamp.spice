@@ -1,47 +1,46 @@
 .subckt clamp vrect vref vss sense
 
-* threshold divider, tap at 0.523 of vrect
-xr1 sense tap vss sky130_fd_pr__res_high_po w=1 l=512
-xr2 tap vss vss sky130_fd_pr__res_high_po w=1 l=561
-xc1 sense tap sky130_fd_pr__cap_mim_m3_1 w=13 l=16.5
-* xc1 is above the resistor ratio to make up for the detector gates on tap, so tap keeps its ratio on fast ramps
-xc2 tap vss sky130_fd_pr__cap_mim_m3_1 w=13 l=12.4
+* level reference
+* the follower's and the detector's thresholds move together over process, so mainly
+* temperature moves the untrimmed level, which is set near 1.6 V at -40 C
+xload follower follower sense sense sky130_fd_pr__pfet_01v8_lvt w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xfollower follower vref gate vss sky130_fd_pr__nfet_01v8_lvt w=40 l=0.5 nf=4 ad=5.8 as=6.96 pd=43.6 ps=52.32
+xrfollower gate vss vss sky130_fd_pr__res_high_po w=0.35 l=250
+xcgate gate vss sky130_fd_pr__cap_mim_m3_1 w=32 l=32
 
 * detector
-xm1 mirror vref common vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xm2 hold tap common vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xm3 mirror mirror sense sense sky130_fd_pr__pfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xm4 hold mirror sense sense sky130_fd_pr__pfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xm5 common vref vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xr3 sense hold vss sky130_fd_pr__res_high_po w=0.35 l=600
+* in weak inversion, so the shunt goes from 50 uA to 5 mA within about 100 mV of vrect
+xdetector drive gate sense sense sky130_fd_pr__pfet_01v8 w=100 l=0.7 nf=10 ad=13.05 as=14.5 pd=126.1 ps=145
+* xdead takes the detector current below the level, so the shunt carries nothing there
+xdead drive vss vss sky130_fd_pr__res_high_po w=1 l=25
+xdiode drive drive vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
-* compensation
-xc3 sense compensation sky130_fd_pr__cap_mim_m3_1 w=32 l=32
-xr5 compensation hold vss sky130_fd_pr__res_high_po w=1 l=29
+* shunt, 50 times the diode
+xshunt vrect drive vss vss sky130_fd_pr__nfet_01v8 w=200 l=0.15 nf=20 ad=29 as=31.9 pd=310.9 ps=342.9
 
-* driver
-xm6 drive hold sense sense sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xr4 drive vss vss sky130_fd_pr__res_high_po w=1 l=29
+* trim divider, 0.5625 of vrect
+xtop sense tap vss sky130_fd_pr__res_high_po w=0.35 l=875
+xbottom tap vss vss sky130_fd_pr__res_high_po w=0.35 l=1125
 
-* fast level path
-* the wider vref side and the 2:1 mirror set the trip near 1.85 V, above the loop level
-xm8 fastdiode tap fastcommon vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xm9 fastout vref fastcommon vss sky130_fd_pr__nfet_01v8 w=5 l=0.5 ad=1.45 as=1.45 pd=10.58 ps=10.58
-xm10 fastdiode fastdiode sense sense sky130_fd_pr__pfet_01v8_lvt w=0.84 l=0.35 ad=0.24 as=0.24 pd=2.26 ps=2.26
-xm11 fastout fastdiode sense sense sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xm12 fastcommon vref vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xm13 fastout fastout vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xm14 fastbar fastout vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xr6 sense fastbar vss sky130_fd_pr__res_high_po w=0.35 l=650
-xm15 drive fastbar sense sense sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* trim integrator, rising while the tap is under vref
+xinput tapside vref common vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xreference integral tap common vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmirror tapside tapside sense sense sky130_fd_pr__pfet_01v8_lvt w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xoutput integral tapside sense sense sky130_fd_pr__pfet_01v8_lvt w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xtail common vref vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=2 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xintegral integral vss sky130_fd_pr__cap_mim_m3_1 w=11 l=11
 
-* shunt
-xm7 vrect drive vss vss sky130_fd_pr__nfet_01v8 w=30 l=0.15 nf=6 ad=4.35 as=5.8 pd=35.8 ps=47.7
+* trim source
+* a copy of the follower current fed back into its own source starves the follower, which
+* raises the gate by at most about 100 mV however far the integrator runs; the integrator
+* starts from zero, so the clamp catches the start-up untrimmed
+xcopy copy follower sense sense sky130_fd_pr__pfet_01v8_lvt w=60 l=1 nf=6 ad=7.83 as=9.28 pd=73.74 ps=89.28
+xtrim copy integral gate vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * wire loads
-c1 hold vss 3f
-c2 drive vss 5f
+c1 drive vss 5f
+c2 gate vss 3f
 c3 tap vss 3f
-c4 fastout vss 2f
-c5 fastbar vss 2f
+c4 integral vss 2f
+c5 follower vss 2f
 .ends

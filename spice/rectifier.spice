@@ -1,22 +1,22 @@
 .subckt rectifier rxp rxn vrect vss
 
 * switches, each gate driven from the opposite terminal
-xmnp rxp ngate_p vss vss sky130_fd_pr__nfet_01v8 w=100 l=0.15 nf=10 ad=12.3 as=15.2 pd=126 ps=157
-xmnn rxn ngate_n vss vss sky130_fd_pr__nfet_01v8 w=100 l=0.15 nf=10 ad=12.3 as=15.2 pd=126 ps=157
+xmnp rxp ngate_p vss vss sky130_fd_pr__nfet_01v8 w=200 l=0.15 nf=20 ad=24.6 as=30.4 pd=252 ps=314
+xmnn rxn ngate_n vss vss sky130_fd_pr__nfet_01v8 w=200 l=0.15 nf=20 ad=24.6 as=30.4 pd=252 ps=314
 xmpp rxp pgate_p vrect vrect sky130_fd_pr__pfet_01v8 w=240 l=0.15 nf=24 ad=34.8 as=36.3 pd=366 ps=381
 xmpn rxn pgate_n vrect vrect sky130_fd_pr__pfet_01v8 w=240 l=0.15 nf=24 ad=34.8 as=36.3 pd=366 ps=381
 
 * gate coupling
-* both dividers pass about half of the terminal swing, because more swing raises the
-* gate-to-drain voltage of the off device
+* the nmos gates take a little under half of the terminal swing, because more swing raises the
+* gate-to-drain voltage of the off nmos; the pmos gates take about four fifths against
+* their own gate capacitance, and their bias sits far enough below vrect that the top of
+* the swing just turns the pmos off
 xccnp rxn ngate_p sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 xccnn rxp ngate_n sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 xcdnp ngate_p vss sky130_fd_pr__cap_mim_m3_1 w=3.9 l=3.9
 xcdnn ngate_n vss sky130_fd_pr__cap_mim_m3_1 w=3.9 l=3.9
-xccpp rxn pgate_p sky130_fd_pr__cap_mim_m3_1 w=15.8 l=15.8
-xccpn rxp pgate_n sky130_fd_pr__cap_mim_m3_1 w=15.8 l=15.8
-xcdpp pgate_p vrect sky130_fd_pr__cap_mim_m3_1 w=11.2 l=11.2
-xcdpn pgate_n vrect sky130_fd_pr__cap_mim_m3_1 w=11.2 l=11.2
+xccpp rxn pgate_p sky130_fd_pr__cap_mim_m3_1 w=18 l=18
+xccpn rxp pgate_n sky130_fd_pr__cap_mim_m3_1 w=18 l=18
 
 * gate bias feeds
 xrgnp ngate_p nbias vss sky130_fd_pr__res_high_po w=0.35 l=30
@@ -27,16 +27,19 @@ xrgpn pgate_n pbias vss sky130_fd_pr__res_high_po w=0.35 l=30
 * threshold references
 * one branch for each type, so each needs only its own threshold of vrect and the
 * switches are biased during start-up
-* with the carrier off the pmos pair, biased close to threshold, holds the coil near vrect,
-* so the nmos offset alone sets the idle current; the pmos pair sees almost no drain voltage
-xpref pbias pref vrect vrect sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.6 ps=16.6
-xrsp pbias pref vss sky130_fd_pr__res_high_po w=0.35 l=60
-xrlp pref vss vss sky130_fd_pr__res_high_po w=0.35 l=1400
+* the pmos bias is tapped about 0.15 V below its reference diode; with the carrier off the
+* pmos pair holds the coil at vrect, where it sees no drain voltage, and the nmos offset
+* alone sets the idle current
+xpref pref pref vrect vrect sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.6 ps=16.6
+xrsp pref pbias vss sky130_fd_pr__res_high_po w=0.35 l=190
+xrlp pbias vss vss sky130_fd_pr__res_high_po w=0.35 l=1210
 xrln vrect nref vss sky130_fd_pr__res_high_po w=0.35 l=1500
-xrsn nref nbias vss sky130_fd_pr__res_high_po w=0.35 l=250
+xrsn nref nbias vss sky130_fd_pr__res_high_po w=0.35 l=265
 xnref nbias nref vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xdcn nbias vss sky130_fd_pr__cap_mim_m3_1 w=15.8 l=15.8
-xdcp pbias vrect sky130_fd_pr__cap_mim_m3_1 w=15.8 l=15.8
+* both bias caps go to vss and are small, so the bias nodes do not lag far behind
+* a rising reservoir; a lagging nmos bias had raised the stress during the ramp
+xdcn nbias vss sky130_fd_pr__cap_mim_m3_1 w=8 l=8
+xdcp pbias vss sky130_fd_pr__cap_mim_m3_1 w=15.8 l=15.8
 
 * reservoir
 xres vrect vss sky130_fd_pr__cap_mim_m3_1 w=173 l=173
