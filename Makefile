@@ -4,7 +4,7 @@ VTX ?= 1.8
 CONFIG := signoff/biax_tier.toml
 CORNERS := tt ss_cold ss_hot ff_cold
 BENCHES := stream testmode offset regulation quiescent stability startup power rectifier holdopen
-PHASES ?= 2.8 2.9 3.0 3.1 3.2 3.3 3.4 3.5 3.6
+PHASES ?= 2.6 2.7 2.8 2.9 3.0 3.1 3.2 3.3 3.4
 PHASE_LIST = $(subst $(space),$(comma),$(addsuffix n,$(PHASES)))
 JOBS ?= 8
 empty :=
@@ -18,7 +18,7 @@ export TMPDIR ?= /tmp
 
 .PHONY: all logic stimulus sim corners mc testmode phase plots test clean
 
-all: logic
+all: logic layout
 
 logic: $(LOGIC)/biax_logic.vvp $(LOGIC)/biax_logic.spice
 
@@ -41,24 +41,24 @@ $(LOGIC)/biax_logic.vvp: $(LOGIC)/biax_logic.v
 stimulus:
 	$(PYTHON) -m biax.stimulus benches/prbs_carrier.inc
 
-sim: logic
+sim: logic layout
 	signoff sim $(CONFIG) stream --corner $(CORNER) --at temp=$(TEMP) --at vdd=$(VTX) \
 	  | tee build/sim.log | grep -o 'rail_min=[^,]*\|rail_max=[^,]*\|rect_peak=[^,]*\|bit_errors=[^,]*'
 
-corners: logic
+corners: logic layout
 	for corner in $(CORNERS); do for bench in $(BENCHES); do \
 	  signoff sim $(CONFIG) $$bench --corner $$corner | head -n 1 || exit 1; done; done
 
-mc:
+mc: layout
 	for corner in $(CORNERS); do \
 	  signoff sim $(CONFIG) offset --corner $$corner --samples 30 | tail -n 3 || exit 1; done
 	signoff sim $(CONFIG) regulation --corner tt --samples 30 | tail -n 3
 
-testmode: logic
+testmode: logic layout
 	for corner in $(CORNERS); do signoff sim $(CONFIG) testmode --corner $$corner | head -n 1 || exit 1; done
 
 # one sweep a corner, the phase steps in parallel
-phase: logic
+phase: logic layout
 	mkdir -p build/phase
 	for corner in $(CORNERS); do \
 	  signoff sim $(CONFIG) stream --corner $$corner --at clk_phase=$(PHASE_LIST) -j $(JOBS) \
@@ -66,13 +66,39 @@ phase: logic
 	done
 	cat $(foreach corner,$(CORNERS),build/phase/$(corner).log) | $(PYTHON) -m biax.phase | tee build/phase/window.txt
 
-plots: logic
+plots: logic layout
 	signoff sim $(CONFIG) stream --corner ff_cold --out build/plots/stream_ff_cold -j 1 | head -n 1
 	$(PYTHON) -m biax.plots build/plots/stream_ff_cold/spec/stream/ff_cold/stream.dat doc/startup_ff_cold.png \
-	  --title "start-up at ff_cold, stream bench, schematic"
+	  --title "start-up at ff_cold, stream bench, extracted core"
 
 test: logic
 	$(PYTHON) -m pytest -q tests
 
+LAYOUT := build/layout
+LAYOUT_PYTHON ?= $(or $(PYTHON_EXE),$(PYTHON))
+
+.PHONY: layout
+
+layout:
+	mkdir -p $(LAYOUT)
+	$(LAYOUT_PYTHON) layout/sense_amp.py $(LAYOUT)/sense_amp.gds doc/sense_amp_layout.png
+
 clean:
 	rm -rf build
+
+# crossings outside the locked corners, run by hand and recorded in doc/corners.rst
+CROSSED := benches/crossed.toml
+CROSSINGS := ss_cold_low ff_hot_1v62 ff_cold_high tt_cold tt_hot
+SKEWS := sf fs
+CROSSED_BENCHES := startup regulation stability sequence holdopen testmode rectifier
+SKEW_BENCHES := regulation holdopen
+
+.PHONY: crossed
+crossed: logic layout
+	for corner in $(CROSSINGS); do for bench in $(CROSSED_BENCHES); do \
+	  signoff sim $(CROSSED) $$bench --corner $$corner --out build/sim/crossed/$$bench-$$corner -j 1 || exit 1; done; done
+	for corner in $(SKEWS); do for bench in $(SKEW_BENCHES); do \
+	  signoff sim $(CROSSED) $$bench --corner $$corner --out build/sim/crossed/$$bench-$$corner -j 1 || exit 1; done; done
+	for corner in $(CROSSINGS) $(SKEWS); do \
+	  signoff sim $(CROSSED) offset --corner $$corner --samples 0 --out build/sim/crossed/offset0-$$corner -j 1 || exit 1; \
+	  signoff sim $(CROSSED) offset --corner $$corner --samples 30 --out build/sim/crossed/offset-$$corner -j 1 || exit 1; done

@@ -2,7 +2,7 @@ sense amplifier input hold released under the carrier
 
 .param hold_phase=0
 .param carrier_peak=0.9 vcm={vrect/2}
-.param clock_lead=200p
+.param clock_lead=450p
 .param release_phase={hold_phase}
 .param t_release={41n + release_phase/360*1n}
 
@@ -19,6 +19,7 @@ rrx_p carrier_p rxp 100
 rrx_n carrier_n rxn 100
 
 * clock through 50 ohm, rising edge led so the tail switches at the carrier peak
+* the drawn core decides the first bit right at every corner with 400 to 500 ps of lead
 vclk clk_source 0 pulse(0 {vrail} {0.25n - 25p - clock_lead} 50p 50p 1.95n 4n)
 rclk clk_source clk 50
 vcapture capture 0 pulse({vrail} 0 {0.25n - 25p - clock_lead} 50p 50p 1.95n 4n)

@@ -2,9 +2,15 @@ power sequence from carrier-on with a thevenin stand-in for the link
 
 .include benches/load_sink.spice
 
-* link stand-in, about 1.3 mA at 1.6 V at every corner
-vlink link 0 pwl(0 0 0.1n 2.0)
-rlink link rect 300
+* link stand-in from the driver supply
+* 1.82 mA at 1.6 V and 67 ns to 1.5 V with the 0.68 mA sink at 1.62 V, 5.16 mA and 20 ns at 1.98 V
+* the source impedance is the slope of the rectifier's current against a held reservoir, and the ramp stands for the rectifier's own start
+.param link_ohm = 870
+.param link_ma = {1.82 + (vdd - 1.62) * 9.28}
+.param link_open = {1.6 + link_ma * 1m * link_ohm}
+.param link_rise = {40n - (vdd - 1.62) * 97n}
+vlink link 0 pwl(0 0 {link_rise} {link_open})
+rlink link rect {link_ohm}
 xreservoir rect 0 sky130_fd_pr__cap_mim_m3_1 w=30 l=30 m=33
 
 * power blocks as the top level wires them
@@ -45,8 +51,8 @@ meas tran rect_low min v(rect) from=100n to=500n
 let seq_rect_min = rect_low
 echo "seq_rect_min = $&seq_rect_min"
 
-* stronger link, so the reservoir climbs to the clamp level after release
-alter @vlink[pwl] = [ 0 0 0.1n 2.4 ]
+* the fast corner's link at every corner, 5.16 mA at 1.6 V through the same 870 ohm
+alter @vlink[pwl] = [ 0 0 5n 6.09 ]
 tran 0.1n 500n
 let updiff = v(ok) - 0.5 * v(rail)
 meas tran strong_floor when v(rail)=1.0 rise=1

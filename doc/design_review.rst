@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was checked before design against concrete cases worked through its equations, at the worst corner and with real loads, with nothing simulated. Sixteen findings (R1 to R16) changed the plan. A second reading of the plan and the specification gave five more cases (S1 to S5). The table gives each failing case, its severity, the fix taken in the design, and the run in this project that covers it. A run named here is a bench of ``signoff/biax_tier.toml`` unless stated otherwise.
+The plan was checked before design against concrete cases worked through its equations, at the worst corner and with real loads, with nothing simulated. Sixteen findings (R1 to R16) changed the plan. A second reading of the plan and the specification gave five more cases (S1 to S5). The first whole-receiver runs gave four more (R17 to R20), found by reading the waveforms of ``stream`` at each corner and by rerunning the rectifier's bench with the transmitter's legs scaled, and a review of the plan as revised for them gave three (R21 to R23). The table gives each failing case, its severity, the fix taken in the design, and the run in this project that covers it. A run named here is a bench of ``signoff/biax_tier.toml`` unless stated otherwise.
 
 .. list-table::
    :header-rows: 1
@@ -20,7 +20,7 @@ The plan was checked before design against concrete cases worked through its equ
    * - R2
      - A clamp biased from the main reference is not ready when VRECT crosses 1.95 V at ff_cold, 22 to 31 ns after carrier-on.
      - serious
-     - Clamp detector biased from VREF on a gate, working from 1.0 V, with a fast level path near 1.85 V. The stream's peak is met (1.948 V at ff_cold), but the 85 mV/ns ramp case still peaks at 2.02 to 2.10 V and is listed in ``signoff/pending``.
+     - Clamp detector biased from VREF on a gate, working from 1.0 V. Since R19 the whole shunt is a proportional path at the clamp's own level, and the 85 mV/ns ramp case peaks at 1.61 to 1.68 V.
      - ``startup`` ramp case with the main bias held off (``clamp_ramp_peak_v``), ``stream`` ``rect_peak``
    * - R3
      - Without a soft start the pass device is fully on when the amplifier wakes and the rail follows VRECT above 1.38 V.
@@ -70,7 +70,7 @@ The plan was checked before design against concrete cases worked through its equ
    * - R12
      - The quiescent bench held VRECT below the operating point.
      - minor
-     - VRECT held at 1.80 V.
+     - VRECT held at 1.80 V, and since R21 just under the clamp's level, at 1.55 V.
      - ``quiescent``
    * - R13
      - The start-up budget left out the load sink.
@@ -80,8 +80,8 @@ The plan was checked before design against concrete cases worked through its equ
    * - R14
      - Two 1 Mohm bias resistors do not fit a 40 um core.
      - minor
-     - Core planned at about 60 x 60 um.
-     - core area from the layout (pending)
+     - Core planned at about 60 x 60 um. The drawn core is 60 x 56.75 um with both 1.3 mm resistors as serpentines.
+     - ``signoff run signoff/sense_amp.toml`` (``sense_amp.area_um2``)
    * - R15
      - In test mode VRECT is only back-fed from the forced rail, too low for the main bias, so a POR biased from it never releases.
      - serious
@@ -95,7 +95,7 @@ The plan was checked before design against concrete cases worked through its equ
    * - S1
      - AC-coupled rectifier gates swing below VSS and above VRECT, so gate to drain reaches about 2.4 V at ff_cold.
      - serious
-     - Not fixed. The clamp level was lowered from 1.85 to 1.72 V and the gate coupling passes about half the swing, but the off switch still sees the reservoir plus both conduction drops. Three rectifier attempts are recorded in the design failure notes; the row is unmet at 2.40 V (ff_cold) and listed in ``signoff/pending``.
+     - Superseded by R18 and R22. The clamp level is now about 1.60 V and the switches and gate coupling are sized by the stress rule. The stress is met in the block bench at every corner, and in the stream at tt, ss_cold and ff_cold. The stream at ss_hot and the hot crossings still exceed 1.95 V by a few tens of mV and are listed in ``signoff/pending``.
      - ``stream`` ``rect_stress_v``, ``rectifier`` ``rect_stress_v``
    * - S2
      - A 10 pF Miller capacitor on a 30 uA tail slews the rail at 3 mV/ns, so the rail needs over 400 ns to come up.
@@ -115,5 +115,40 @@ The plan was checked before design against concrete cases worked through its equ
    * - S5
      - No bench uses the extracted sense-amplifier core, so a layout fault would pass every row.
      - serious
-     - Not built yet: ``stream`` and ``offset`` must take the core netlist extracted in the same run once the core is drawn, with a configuration of kind analog for DRC and LVS.
-     - listed in ``signoff/pending``
+     - The core is drawn by ``layout/sense_amp.py``. Its own configuration of kind analog checks DRC, LVS and the offset of the extracted netlist, and the receiver's configuration names the same layout, so ``stream``, ``offset``, ``holdopen`` and ``testmode`` simulate the extracted core.
+     - ``signoff run signoff/sense_amp.toml``, ``signoff run signoff/biax_tier.toml``
+   * - R17
+     - The bench's bridge, sized for 28 ohm a leg, starves the slow corners. With the reservoir held at 1.6 V the first-cut rectifier delivered 0.57 mA at ss_hot and 0.70 mA at ss_cold against the 0.68 mA needed, so the receiver released at 589 and 612 ns with the rail at 1.168 V.
+     - serious
+     - Legs of 300 um PMOS and 80 um NMOS with the buffers scaled with them, the same at every corner. This changes the bench, not a limit.
+     - ``stream`` rail, release and bits at ss_hot and ss_cold, ``rectifier`` ``rect_current_ma`` at every corner
+   * - R18
+     - The reservoir's level, not the 1.95 V limit on VRECT, sets the rectifier's device stress. With the clamp at 1.72 V the off switch saw the reservoir, both conduction drops and half the terminal swing on its gate, 2.29 V at tt and 2.40 V at ff_cold.
+     - serious
+     - Clamp level lowered to about 1.60 V, switches sized to drop at most about 0.15 V at 5 mA, and VRECT plus one switch drop plus the coupled gate swing less the gate bias kept under 1.95 V for each off switch.
+     - ``stream`` and ``rectifier`` ``rect_stress_v`` at every corner
+   * - R19
+     - The clamp's fast path tripped and released instead of clamping. At ff_cold VRECT saw-toothed between 1.70 and 1.95 V with a period of about 10 ns, and the 85 mV/ns ramp case peaked at 2.02 to 2.10 V.
+     - serious
+     - A fast path that acts in proportion to VRECT at full shunt current within about 1 ns and conducts nothing below its level.
+     - ``stream`` ``rect_peak`` and ``rect_stress_v`` at ff_cold, ``startup`` ``clamp_ramp_peak_v``
+   * - R20
+     - A starved reservoir collapsed when the regulator started. At ss_cold VRECT fell from 1.65 to 1.05 V when the soft start began to charge the output capacitor and the 0.5 mA sink.
+     - serious
+     - Follows from R17. The start-up budget was redone from the measured link current.
+     - ``stream`` ``release`` and ``rail_min`` at ss_cold and ss_hot, ``sequence``
+   * - R21
+     - With the clamp at 1.60 V a quiescent bench that holds VRECT at 1.80 V reads the shunt's current, several mA. Block benches at the corner's vrect (1.85 V at tt, 1.90 V at ff_cold) run the regulator above its new working level.
+     - serious
+     - ``quiescent`` holds VRECT just under the clamp's level. Own rows judge the regulator's loop and rail at VRECT of 1.45 and 1.65 V.
+     - ``quiescent``, ``stability`` and ``regulation`` rows at VRECT 1.45 and 1.65 V
+   * - R22
+     - A fast path that trips 100 mV above the loop level puts the start-up plateau above the stress rule, 2.06 V at a VRECT of 1.70 V with a 0.2 V switch drop.
+     - serious
+     - The fast path acts at the loop level, and each switch drops at most about 0.15 V at 5 mA.
+     - ``stream`` ``rect_stress_v`` and ``rect_peak`` at ff_cold, ``rectifier`` ``rect_stress_v``
+   * - R23
+     - A shunt whose current a slow loop holds keeps about 4.5 mA through each 1.3 ns reversal dip at ff_cold, so the reservoir loses about 100 mV a reversal.
+     - serious
+     - The shunt is a fast proportional regulator that carries the whole shunt current, with the reference loop trimming only its DC point.
+     - ``stream`` ``vrect_min`` and ``rail_min`` at ff_cold and tt

@@ -273,3 +273,334 @@ Quiescent run too slow
 ~~~~~~~~~~~~~~~~~~~~~~
 
 With the logic as kit-cell transistors, 200 ns of ``quiescent`` took 6.7 minutes on one thread against 12 s with the logic reduced to its capture flop (scratch copies of the bench). The solver, not the device count alone, set the time. The bench now selects KLU, which halved the time, and its run was cut to 400 ns with the current taken over the last 100 ns, after the rail and the POR have settled.
+
+Transmitter of the benches
+--------------------------
+
+Slow corners starved by the bench's bridge
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The slow-corner misses of the first landing (release at 589 and 612 ns, rail at 1.168 V, 56 and 62 bits) were caused by the benches' transmitter, not by the receiver alone. Its legs of 150 um PMOS and 40 um NMOS, sized for 28 ohm a leg at ss_hot from a phasor estimate, let the first-cut rectifier deliver only 0.57 mA at ss_hot and 0.70 mA at ss_cold with the reservoir held at 1.6 V, against the 0.68 mA that the receiver needs. The legs are now 300 um PMOS and 80 um NMOS, every buffer stage twice as wide, so the taper keeps a fan-out of about four, and the sizes are the same at every corner. With the first-cut rectifier and clamp the tt stream then released at 160 ns, and the reservoir peaked at 2.016 V and relaxed between about 1.70 and 1.95 V because the stronger link drove it into the old clamp's fast path (``signoff sim signoff/biax_tier.toml stream --corner tt``), which the clamp and rectifier notes below answer. The bridge's leg gates switch in 107 ps rising and 124 ps falling at ss_hot (85 and 96 ps at tt), read from a private copy of the transmitter in a scratch deck, not the 50 ps that the buffers were meant to give.
+
+Rectifier and shunt clamp with the stronger transmitter
+-------------------------------------------------------
+
+Runs named ``build/dev/power_a/...`` are private decks and scripts of this design phase. ``runbench.sh CORNER BENCH CLAMP RECTIFIER LOG`` is a private script that runs a committed bench (or a private copy of it) in plain ngspice with the corner's model includes copied from a ``signoff sim`` run folder, the committed bias, regulator and reset cells, and the named clamp and rectifier files. DC decks (``dcsweep.cir``, ``dcs4.cir``, ``opi.cir``) use the same corner includes.
+
+Starting point
+~~~~~~~~~~~~~~
+
+With the transmitter of 300 um and 80 um legs, the first-cut rectifier gave 3.44 mA held at 1.6 V, a 1.5 V crossing at 31 ns and 2.358 V of stress with the reservoir held at 1.75 V at tt, and 5.16 mA, 20 ns and 2.395 V at ff_cold, NMOS gate to drain being the worst pair (``signoff sim signoff/biax_tier.toml rectifier --corner tt --out build/sim/power_a/rect0_tt -j 1``, and the same at ff_cold). The idle current was 2.58 uA at tt and 2.46 uA at ff_cold.
+
+Shunt clamp
+~~~~~~~~~~~
+
+Attempt 1: follower reference and a mirrored detector (not kept)
+^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^
+
+A low-threshold NMOS follower with its gate on vref set the gate of a PMOS detector whose source is on vrect, and the detector's drain current was mirrored 50 times into a 200 um shunt, so the shunt had no slewing node and answered through the mirror pole alone. The process corners moved the level by only 10 mV, because the follower's and the detector's thresholds move together, but temperature moved it by about -1.2 mV/K, and the shunt current had no knee: the detector's exponential gave 0.5 to 5 mA over 130 to 250 mV of vrect and still several mA at 1.55 V (DC sweeps of ``build/dev/power_a/dcsweep.cir`` at tt, ss_cold, ss_hot and ff_cold and at tt from -40 to 85 C). A mirror without a dead zone cannot hold the shunt off 50 mV under a level that it reaches 5 mA at 50 mV above.
+
+Attempt 2: detector gate on vref, drain resistor to the shunt gate (not kept)
+^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^
+
+A low-threshold PMOS with its gate straight on vref drove the shunt gate through about 3 kohm, the example shape of the plan. Its level moved 150 mV between ss_cold and ff_cold and 70 to 300 uA flowed in the detector at 1.55 V, because the resistor needs the shunt's whole threshold from the detector current before the shunt conducts (``build/dev/power_a/dcs3.cir`` with ``clamp_v3.spice``).
+
+Attempt 3: dead-zone resistor on a diode mirror, untrimmed (kept as the fast path)
+^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^
+
+Attempt 1 with a resistor across the mirror diode (about 8 kohm) takes the detector current below the level, so the shunt carries 14 nA at 1.55 V at tt and the detector 28 uA. A 100/1 um detector in weak inversion takes the shunt from 50 uA to 5 mA in 80 mV, about 60 to 100 mS near full current. Untrimmed, the level at 0.5 mA was 1.63 V at tt, 1.67 V at ss_cold, 1.58 V at ss_hot and 1.68 V at ff_cold (``build/dev/power_a/dcs4.cir`` with ``clamp_v4.spice``, w1=100 l1=1 lrf=1000), so temperature alone spreads it by 100 mV.
+
+Attempt 4: trim integrator through a series resistor (not kept)
+^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^
+
+A slow loop compares a 0.5625 tap of vrect with vref in a 0.6 uA pair whose tail is biased from vref, integrates on 1 pF and sinks a limited current from the detector gate through 70 kohm. The integrator starts from zero, so the trim only lowers the level and the clamp catches the start-up untrimmed. DC operating points put vrect at 1.59 to 1.60 V at tt and ff_cold with 0.5 and 5 mA, but the 2 pF gate capacitor behind 70 kohm kept the detector gate near 0 V for about 100 ns after carrier-on, so the shunt conducted from about 1 V and the rectifier bench's 1.5 V crossing at tt took 116 ns against 29 ns without the clamp (``build/dev/power_a/runbench.sh tt rect_edges.sp clamp_v5.spice rectifier_v2.spice rb_tt.log`` and ``rsink.cir``). The series resistor was removed and the trim now sinks up to about 25 uA straight from the follower's output, which moves the follower's gate-source voltage instead.
+
+Rectifier
+~~~~~~~~~
+
+The sizing runs below used a private copy of the bench's stress case (``build/dev/power_a/rs.cir`` and ``rs2.cir``: the same transmitter, receive load, reversing carrier and 50 ns ramp of the held reservoir, now to 1.6 V), printing each terminal pair over 300 to 400 ns and over the whole run, run in ngspice with the corner's includes at tt and ff_cold.
+
+Attempt 1: the first cut at the clamp level (not kept)
+^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^
+
+With the reservoir held at 1.6 V the first cut reached 2.15 V at tt and 2.15 V at ff_cold over 300 to 400 ns, the NMOS gate to drain being the worst pair. The conducting PMOS dropped 0.38 V at tt and 0.45 V at ff_cold and the NMOS 0.21 V and 0.18 V, at 2.9 and 4.2 mA. The PMOS gate reached only 0.94 V below vrect, because its bias sat 0.45 V under vrect and took half the terminal swing, so the off NMOS saw vrect plus the large PMOS drop plus its own gate swing.
+
+Attempt 2: wider switches and a lower PMOS bias (not kept)
+^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^
+
+Moving the PMOS bias below the reference diode by a resistor tap and widening the switches step by step (NMOS 150 to 300 um, PMOS 300 to 400 um, coupling caps up to 14 and 21 um square) brought the stress over 300 to 400 ns to 1.90 V at tt and 1.82 V at ff_cold, with both drops near 0.2 V. The same sizes drew 3.9 uA at tt and 5.9 uA at ss_hot with the carrier off at 1.95 V (operating point of ``build/dev/power_a/rop.cir``), over the 5 uA limit, because the idle current grows with the NMOS width. The DC operating point also showed that the PMOS bias had not settled by 300 ns: it was 0.29 V, not the 0.88 V seen in the window, since the bias node's time constant is near 1 us. The held current fell to 2.62 mA at tt because the extra capacitance detunes the tank.
+
+Attempt 3: strong PMOS gate swing with the bias near the reference (not kept)
+^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^
+
+Dropping the PMOS divider cap and raising the PMOS coupling cap to 21 um square gave the PMOS gates about four fifths of the terminal swing, with the NMOS back at 160 um and the PMOS at 240 um. The held current came back to 3.42 mA at tt and 1.82 mA at ss_hot, with 2.99 and 4.03 uA idle (``build/dev/power_a/runbench.sh tt rect_edges.sp clamp_v6.spice rectifier_v3.spice rb3_tt.log``, a private copy of the bench with edge measures, and the same at ss_hot). The stress rose to 2.10 V at tt and 2.04 V at ss_hot, PMOS gate to drain now the worst pair, because the bias sat only 0.57 V under vrect and the top of the swing went 0.23 V above it. The PMOS drop stayed near 0.23 V even with 1.37 V of gate drive; it peaks about 3 ns after each reversal, when the tank recovers its amplitude, so gate drive alone does not remove it.
+
+Attempt 4: PMOS of 320 um with less swing (not kept)
+^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^
+
+A 320 um PMOS with a 14 um coupling cap lost more drive than it gained in width: the PMOS drop rose to 0.29 V at tt and 0.35 V at ff_cold, and the stress over the whole run was 2.07 and 2.11 V (``build/dev/power_a/rs2.cir`` with ``rectifier_v4.spice``).
+
+Attempt 5: bias 0.15 V under the reference, NMOS bias cap smaller (kept)
+^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^
+
+The PMOS bias was tapped 0.15 V under its reference diode so that the top of a four-fifths swing just turns the off PMOS off, the PMOS coupling cap set to 18 um, the NMOS at 200 um with a 10.5 um coupling cap and a 265 um offset resistor (nbias about 10 mV lower for the idle current), and both bias caps taken to vss, the NMOS one cut to 8 um square. The lagging NMOS bias had added 50 to 80 mV of stress during the reservoir ramp, and with the smaller cap the whole run's peak equals the settled one. The stress case gave 1.929 V at tt and 1.840 V at ff_cold (``build/dev/power_a/rs3.cir`` with ``rectifier_v7.spice``). The bench gave 3.20 mA, 29.0 ns, 1.929 V and 2.82 uA at tt and 1.59 mA, 59.5 ns, 1.968 V and 3.84 uA at ss_hot (``build/dev/power_a/runbench.sh tt rect_edges2.sp clamp_final.spice rectifier_v7.spice rb7_tt.log`` and the same at ss_hot). ss_hot misses 1.95 V by 18 mV.
+
+Attempt 5: faster trim, and the level's temperature spread (kept, open)
+^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^
+
+With a 0.63 uA tail on 1 pF the integrator needed about 1 us to reach the trim device's threshold, so the trim did nothing within a stream (vrect_avg 1.649 V at tt in the bench above). A low-threshold trim device, a 0.5 pF integrator and a shorter tail start the trim at about 200 ns and bring vrect to 1.60 V by 400 ns at tt and ff_cold with 2 mA of shunt current (``build/dev/power_a/trimstep.cir``, a clamp fed from 2.2 V through 300 ohm). The untrimmed level still moves with temperature, so under that ramp the reservoir peaked at 1.70 V at tt and 1.79 V at ff_cold. Lowering the level by 50 mV (a 50 um drive resistor and twice the follower current) brought the ff_cold peak to 1.755 V, but put the tt level at small currents under 1.55 V, where the shunt then drew 200 to 450 uA in the quiescent state, so it was not kept.
+
+Attempt 6: whole receiver with the lower-only trim (not kept)
+^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^
+
+With the attempt 5 clamp and the attempt 5 rectifier the stream met its rail, release and bit rows but not the stress (``signoff sim signoff/biax_tier.toml stream --corner ff_cold --out build/sim/power_a/stream_ff -j 1``, and the same at tt into ``stream_tt``):
+
+========  =========  ==========  ===========  ===========  ========  ========  ==========  =========  =========
+Corner    Peak (V)   Stress (V)  Release      Rail (V)     VRECT     VRECT     Bits        Worst      Stress
+                                 (ns)                      min (V)   avg (V)               pair       at (ns)
+========  =========  ==========  ===========  ===========  ========  ========  ==========  =========  =========
+tt        1.691      1.989       139.8        1.253-1.349  1.537     1.613     0 in 174    NMOS g-d   244
+ff_cold   1.845      2.055       99.3         1.254-1.351  1.537     1.628     0 in 184    NMOS d-s   20
+========  =========  ==========  ===========  ===========  ========  ========  ==========  =========  =========
+
+Read from the waveforms, vrect sat at 1.65 to 1.68 V at tt and at 1.70 to 1.79 V at ff_cold until the trim acted, 200 to 400 ns after carrier-on, and the stress followed it: at ff_cold 2.05 V up to 200 ns, 1.98 V to 400 ns and 1.89 V after, at tt 1.99 V to 400 ns and 1.97 V after with vrect at 1.65 V. The untrimmed level must therefore be near 1.6 V at the cold corners, where the start-up is fastest.
+
+Attempt 7: raise-only trim (not kept)
+^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^
+
+The pair was swapped so that the integrator rises while vrect is under 1.6 V and drives a PMOS source into the detector gate, with the untrimmed level set for the cold corners. Through the follower's cut-off the raise had no bound: the gate rose to 0.97 V at tt and 1.22 V at ff_cold, and vrect cycled between 1.57 and 1.64 V at tt and 1.50 and 1.68 V at ss_hot (``build/dev/power_a/trimstep.cir`` with ``clamp_r3.spice``). A diode on the integrator limited the windup but the raise was then too weak (1.56 V at tt after 600 ns).
+
+Attempt 8: raise by starving the follower (kept)
+^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^
+
+The follower's drain current is copied 60 times by a low-threshold PMOS mirror and fed back into the follower's own source through an NMOS that the integrator opens. The follower keeps the gate, but its current falls to about a sixtieth, so the gate rises by at most about 100 mV, however far the integrator runs. The untrimmed level is set for -40 C (a 250 um follower resistor, a 1 um detector length and a 50 um drive resistor). The same clamp-only ramp gave peaks of 1.608 V at tt, 1.620 V at ff_cold, 1.623 V at ss_hot and 1.599 V at ss_cold, and 1.59, 1.62, 1.60 and 1.60 V after 600 ns with 2 mA (``build/dev/power_a/trimstep.cir`` with ``clamp_r4.spice``). At tt the raise takes 300 to 400 ns and at ss_hot about 600 ns, because the integrator must first reach the trim device's threshold; a 0.12 pF integrator halved that but rang (1.54 to 1.65 V at tt), so 0.24 pF was kept. The operating point with vrect held at 1.55 V at tt leaves the shunt gate at 0.23 V, off.
+
+The whole receiver with the attempt 8 clamp and the attempt 5 rectifier then met the stress at both corners run (``signoff sim signoff/biax_tier.toml stream --corner ff_cold --out build/sim/power_a/stream_ff2 -j 1``, and the same at tt into ``stream_tt2``): peaks of 1.676 V at ff_cold and 1.643 V at tt, stress 1.914 and 1.936 V, release at 109.1 and 153.7 ns, rail 1.252 to 1.349 V and 1.249 to 1.348 V, vrect minimum 1.553 and 1.490 V, vrect average 1.630 and 1.587 V, and no errors in 182 and 171 bits.
+
+Rectifier attempt 6: NMOS coupling cap 10 um (kept)
+^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^
+
+At ss_hot the attempt 5 rectifier's stress case reached 1.967 V with the reservoir at 1.6 V, NMOS gate to drain. A 10 um NMOS coupling cap in place of 10.5 um gave 1.941 V, with the PMOS source to drain of the off PMOS at 1.887 V and the held current (reversing carrier) at 1.40 mA against 1.41 mA (``build/dev/power_a/rs3.cir`` with ``rectifier_v8.spice`` and ``rectifier_final.spice`` at ss_hot).
+
+Attempt 9: integrator referred to the detector gate (not kept)
+^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^
+
+With the attempt 8 clamp the rectifier bench's 1.5 V crossing at ss_hot took 263 ns against 55 to 60 ns with the earlier clamps (``signoff sim signoff/biax_tier.toml rectifier --corner ss_hot --out build/sim/power_a/rect_ss_hot -j 1``), because the untrimmed level there is about 1.46 V and the raise starts only when the integrator reaches the trim device's threshold. Taking the integrator cap to the detector gate instead of vss starts the integrator near that threshold, and the clamp-only ramp reached 1.55 V at ss_hot by 200 ns instead of 1.50 V, but the slow loop then rang between 1.48 and 1.68 V at ss_hot and 1.56 and 1.62 V at tt (``build/dev/power_a/trimstep.cir`` with ``clamp_r5.spice``), so it was not kept. The slow start at ss_hot stays open; its cause is the level's temperature coefficient of about -1 mV/K, which the trim must make up at the hot corner.
+
+Attempt 10: clamp phase margin at light current (kept)
+^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^
+
+The attempt 8 clamp left clamp_pm_deg at 45.5 deg at ss_cold, 46.9 deg at tt, 47.6 deg at ff_cold and 53.9 deg at ss_hot, the 0.5 mA case being the worst (``signoff sim signoff/biax_tier.toml stability --corner ss_cold --out build/sim/power_a/stab_ss_cold -j 1``, and the same at each corner). A larger integrator cap did not move it, so the slow loop was not the cause, and a 9 to 49 fF lead cap from vrect to the shunt gate lowered it by up to 1.8 deg. The 16 kohm drive resistor set a low pole on the shunt gate while the diode carries little current; 8 kohm (25 um) gave 50.1, 53.7 and 53.2 deg at ss_cold, tt and ff_cold (``build/dev/power_a/runbench.sh CORNER benches/stability.sp clamp_r6.spice``). The detector was shortened from 1 to 0.85 um to take back most of the 25 mV that the smaller resistor adds to the untrimmed level: the clamp-only ramp then peaked at 1.638 V at ff_cold and the quiescent operating point at 1.55 V left the shunt gate at 0.15 V at tt.
+
+Attempt 11: untrimmed level lowered for ff_cold (kept)
+^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^
+
+With the attempt 10 clamp and the rectifier's 10 um NMOS coupling cap the ff_cold stream's stress was 1.958 V, the off PMOS's source to drain at vrect 1.67 V plus a 0.29 V NMOS drop, held from 100 ns to the end because vrect averaged 1.648 V there and the trim can only raise the level (``signoff sim signoff/biax_tier.toml stream --corner ff_cold --out build/sim/power_a/stream_ff3 -j 1``: peak 1.690 V, release 114.7 ns, rail 1.284 to 1.335 V, 0 errors in 181 bits; tt in ``stream_tt3``: 1.628 V, 1.915 V, 162.1 ns, 1.278 to 1.335 V, 0 in 169). A 0.7 um detector lowered the untrimmed level by about 20 mV: the clamp-only ramp settled at 1.617 V at ff_cold, clamp_pm_deg stayed at 49.4 deg at ss_cold and 52.5 deg at ff_cold, and the shunt gate at 1.55 V held at tt was 0.21 V. The cost is at ss_hot, where the untrimmed level is 1.43 V and the clamp-only ramp stayed under 1.5 V for about 200 ns.
+
+With the attempt 11 clamp and the 10 um NMOS coupling cap the whole receiver met the stress and kept its peak under 1.7 V at both corners run (``signoff sim signoff/biax_tier.toml stream --corner ff_cold --out build/sim/power_a/stream_ff4 -j 1``, and the same at tt into ``stream_tt4``): peak 1.666 and 1.643 V, stress 1.934 and 1.927 V, release at 117.1 and 166.5 ns, rail 1.284 to 1.334 V and 1.279 to 1.335 V, vrect minimum 1.561 and 1.496 V, vrect average 1.626 and 1.588 V, and no errors in 180 and 168 bits.
+
+Final figures
+~~~~~~~~~~~~~
+
+Each figure below is from the schematic, from ``signoff sim signoff/biax_tier.toml BENCH --corner C --out build/sim/power_a/f_BENCH_C -j 1`` (stream: ``stream_ff4``, ``stream_tt4`` and ``stream_ss_hot``) on the committed clamp (attempt 11) and rectifier (attempt 6).
+
+=================================  =========  =========  =========  =========  =========
+Figure                             Limit      tt         ss_cold    ss_hot     ff_cold
+=================================  =========  =========  =========  =========  =========
+rectifier rect_stress_v (V)        1.95       1.915      1.821      1.941      1.888
+rectifier rect_off_ua (uA)         5          2.82       1.97       3.84       2.35
+rectifier tank_swing_mv (mV)       10         6.1e-10    2.0e-9     1.4e-9     2.0e-10
+rectifier rect_current_ma (mA)                3.189      1.871      1.584      4.905
+rectifier rect_rise_ns (ns)                   44.0       55.1       262.1      19.3
+rectifier vrect_avg (V)                       1.589      1.589      1.564      1.627
+startup clamp_ramp_peak_v (V)      1.95       1.645      1.678      1.614      1.673
+startup bias_start_ns (ns)         100        28.2       61.1       45.3       25.2
+stability clamp_pm_deg (deg)       45         53.0       49.4       58.4       52.5
+stability ldo_pm_deg (deg)         45         65.5       68.8       70.7       63.7
+=================================  =========  =========  =========  =========  =========
+
+At tt the quiescent current is 138.5 uA with vrect held at 1.55 V, the tank swing 0.033 mV and the VREF pin current 0.013 uA, and under 30 seeds the clamp holds 1.585 to 1.613 V with 5 mA (mean plus 3 sigma 1.622 V) and the rail 1.296 to 1.310 V. The heavy clamp case crosses over at 182 MHz at tt and 298 MHz at ff_cold, 69 and 112 mS of shunt transconductance against 60 pF.
+
+The transmitter's buffers drive the leg gates with 10 to 90 % edges of 107 ps rising and 124 ps falling at ss_hot (85 and 96 ps at tt), and the leg outputs, loaded by the series-tuned coil, take 0.40 ns rising and 0.38 ns falling and swing from -0.02 to 1.54 V of the 1.62 V supply (``build/dev/power_a/edges.cir``, the transmitter, receive load and this rectifier held at 1.6 V).
+
+Open
+----
+
+* At ss_hot the untrimmed level is about 1.43 V, so the rectifier bench's 1.5 V crossing with the 0.68 mA sink takes 262 ns, against 55 to 60 ns before the trim was made raise-only. The level's temperature coefficient of about -1 mV/K is the cause; the trim covers it in the steady state.
+* The ss_hot stream misses the stress by 7 mV (``signoff sim signoff/biax_tier.toml stream --corner ss_hot --out build/sim/power_a/stream_ss_hot -j 1``: peak 1.660 V, stress 1.957 V, release 250.9 ns, rail 1.274 to 1.347 V, vrect minimum 1.439 V and average 1.581 V, no errors in 147 bits). Vrect sat at 1.44 to 1.48 V until 300 ns while the integrator wound up, then overshot to 1.66 V between 400 and 600 ns, where the NMOS gate to drain reached 1.957 V; after 600 ns the stress was 1.917 V. A smaller raise range or a clamp on the integrator, or a level with less temperature coefficient, should remove the overshoot; none was run. This is the fourth recorded attempt at the stress row (rectifier attempts 1, 5 and 6 and this clamp), and the row stays open at ss_hot in the stream.
+* The rectifier's drops stay near 0.2 to 0.29 V at peak rather than 0.15 V; the held stress meets 1.95 V with 9 mV to spare at ss_hot.
+
+Power management, second pass
+-----------------------------
+
+Release late at ss_cold with the stronger link
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The sequence bench's link stand-in was matched to the rectifier with the 300/80 um transmitter (1.82 mA at 1.6 V and 67 ns to 1.5 V with the 0.68 mA sink at a 1.62 V driver, 5.16 mA and 20 ns at 1.98 V, through 870 ohm, the slope of the link current against a held reservoir in a private deck, ``signoff sim build/dev/power_b/dev.toml linkiv --corner ss_hot,ff_cold --at vheld=0.8,1.2,1.6,1.8``).
+The chain then released at 274 ns at ss_cold and 244 ns at ss_hot (``signoff sim signoff/biax_tier.toml sequence --corner ss_cold``), inside 300 ns by only 26 ns, although the reservoir reached 1.5 V at 60 ns.
+A private copy of the bench with more probes (``signoff sim build/dev/power_b/dev.toml seqprobe160 --corner ss_cold``, with a copy of the clamp moved to 1.60 V) showed three delays.
+The reset's release delay was 63 ns at ss_cold against 31 ns at tt, because its charging current comes from a long NMOS with its gate on vref (``signoff sim build/dev/power_b/dev.toml porprobe``, a slow rail ramp of the reset alone).
+The reset's divider, about 1,660 squares of res_high_po, lagged the ramping rail by about 15 ns, so the comparator tripped with the rail at 1.25 V instead of 1.15 V.
+The regulator's reference ramp was pulled down to 0.47 V while the bias detector still read unbiased, which switched the error amplifier's input pair off for about 17 ns after the bias had started.
+The delay capacitor was cut from 3 x 3 to 2.1 x 2.1 um (delay 41, 20, 28 and 15 ns at ss_cold, tt, ss_hot and ff_cold), the comparator tail was widened from 0.42 to 1 um, a 14 x 14 um capacitor was placed across the upper divider, and the reference pull-down was lengthened from 1 to 8 um so that the reference sags only slightly in the short unbiased interval.
+The same bench then released at 215, 213, 142 and 97 ns at ss_cold, ss_hot, tt and ff_cold, with the rail between 1.252 and 1.353 V after release.
+With a weaker link standing for the stream's reversals (1.53 mA at 1.6 V, the ss_hot figure with a reversal every 8 ns) it released at 228 and 224 ns at ss_cold and ss_hot (``signoff sim build/dev/power_b/dev.toml seqweak160 --corner ss_cold,ss_hot``).
+This version was superseded by the one in the next note.
+
+Release with the rail under its window at ff, 85 C and a 1.62 V driver
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+With the reset as in the previous note, the crossing of ff at 85 C with a 1.62 V driver released with the rail at 1.204 V (1.196 V with the strong link), against 1.22 V (``signoff sim benches/crossed.toml sequence --corner ff_hot_1v62``).
+The comparator tripped at 1.17 V and the release delay was only 12 ns there, while the weak link left the rail approaching its level at about 3 mV/ns.
+A rising threshold of 1.15 V and a delay that spans 15 to 41 ns over the corners cannot both release within 300 ns at ss_cold and leave the rail in its window at this crossing.
+A delay from a res_high_po resistor and a MIM capacitor in place of the biased PMOS spread just as widely, 46 to 113 ns for 950 squares and 8 x 8 um (``signoff sim build/dev/power_b/dev.toml porprobe``), because the switch and the inverter still run from a rail of 1.15 V, so it was not kept.
+The rising threshold was raised to 1.23 V instead (upper divider resistor from 35 to 160 squares, which keeps the falling threshold near 1.12 V), the divider capacitor was scaled to 12 x 12 um for the new ratio, and the delay capacitor was cut to 1.5 x 1.5 um.
+The rail is then at its window when the comparator trips, and the delay only lets the loop settle.
+
+Rail overshoot as the boost fades
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+After release the rail rose from 1.30 to 1.372 V at ff_hot_1v62 and to about 1.355 V at ff_cold and tt while the tail boost faded (``signoff sim build/dev/power_b/dev.toml seqhead --corner ff_hot_1v62``, the sequence bench with the clamp of the last commit).
+The boost faded in about 60 ns, while the loop without the boost settles with a time constant of about 50 ns, so the step of the cascode source reached the rail through the compensation capacitor before the loop could take it out.
+The boost pull-down was lengthened from 8 to 16 um, which doubles the fade time, and the rail then peaked at 1.331 to 1.351 V over ss_cold, ss_hot, tt, ff_cold and ff_hot_1v62.
+The loop keeps 47 to 83 deg of phase margin with the boost held on (``signoff sim build/dev/power_b/dev.toml stabboost --corner tt,ss_cold,ff_cold --at vrect=1.55``).
+A 20 um pull-down made the operating point fail at ss_cold and ss_hot ("timestep too small" in the same run), so 16 um was kept.
+
+Divider capacitor too large
+~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+A 17 x 17 um capacitor across the reset's upper divider made tap lead the rail, at 0.82 to 0.84 of it during the soft start against 0.787 at DC, so the comparator tripped with the rail near 1.10 V (``signoff sim build/dev/power_b/dev.toml seqprobe160 --corner ss_cold``).
+A 12 x 12 um one left tap at 0.755 to 0.768 of the rail.
+The 14 x 14 um capacitor was kept.
+
+Reset margin at ss_cold
+~~~~~~~~~~~~~~~~~~~~~~~
+
+The slow-ramp release point of the regulation bench was 1.290 V at ss_cold, 10 mV under the settled rail (``signoff sim signoff/biax_tier.toml regulation --corner ss_cold --samples 0``).
+At -40 C the bias starts only once the reservoir passes about 1.3 V, so the rail jumps from its precharge to 1.30 V and the slow comparator released only as it got there.
+With the faster comparator and the 1.15 V threshold the margin was 0.039 V at ss_cold.
+With the 1.23 V threshold it is 0.029 V at ss_cold and 0.060 to 0.064 V at tt, ss_hot and ff_cold with the reservoir held at 1.45, 1.55 and 1.65 V (``signoff sim signoff/biax_tier.toml regulation --corner C --samples 0 --at vrect=1.45,1.55,1.65``), and 0.054 to 0.077 V over 30 seeds at tt.
+
+Runs of the whole receiver after these changes
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+``signoff sim signoff/biax_tier.toml stream --corner C`` with the reset and regulator as above, and the rectifier and clamp as they stood in the working tree while they were being reworked (reservoir average 1.58 to 1.63 V, so the clamp was already near its 1.60 V level):
+
+=======  ============  ============  ============  ====  ==========  =========  ==========  =========
+Corner   Release (ns)  Rail min (V)  Rail max (V)  Bits  Bit errors  VRECT min  VRECT avg   Rect peak
+=======  ============  ============  ============  ====  ==========  =========  ==========  =========
+ss_cold  226.2         1.283         1.331         153   0           1.544      1.584        1.609
+ss_hot   238.1         1.274         1.346         150   0           1.463      1.579        1.653
+tt       166.5         1.279         1.335         168   0           1.496      1.588        1.643
+ff_cold  117.1         1.284         1.334         180   0           1.561      1.626        1.666
+=======  ============  ============  ============  ====  ==========  =========  ==========  =========
+
+The first bit after release was correct at every corner.
+The clamp's file changed between the ss_cold run and the others.
+
+Drawn sense-amplifier core
+--------------------------
+
+Coupling capacitors with the plates reversed
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The first extraction of the drawn core did not match the schematic (``signoff extract signoff/sense_amp.toml sense_amp``). The layout puts the top plate of every input capacitor on the input, so that one metal 4 line joins the coupling and load capacitors, while the schematic had the coupling capacitors' top plates on RXP and RXN. The schematic now names the input first on the coupling capacitors, which also puts the bottom plate's parasitic on the coil side.
+
+Serpentine resistors short of their length
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+With 44 segments of 29 um the bias serpentine extracted as 1271.7 um of res_high_po against 1300 um in the schematic, and the hold hairpin of two 12.2 um legs as 24.3 um against 25 um, and LVS compares these lengths (same command). The corners of the serpentine count less than their centre line. The segments were lengthened to 29.645 um and the hold legs to 12.55 um, which extract as 1300.08 um and 25 um.
+
+Metal 2 notches at the track vias
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The first DRC run found metal 2 spacing errors between the via landings of neighbouring stubs on one track and tap contacts too close to the ends of the tap rails (``signoff run signoff/sense_amp.toml --only drc,lvs``, m2.2, met2.2 and licon.7). The landing pads stood 30 nm proud of the 0.32 um track and left 95 nm notches. Vias onto a track now use the track itself as their landing, and the rail contacts start 0.3 um from the tap ends.
+
+Offset mean and hysteresis of the extracted core
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The first extraction put the clock track beside the latch_n track, with 3.1 fF from the clock to latch_n against 0.85 fF to latch_p (read from build/extracted/sense_amp.spice). Before any offset run, each matched pair (inputs, drains, latch nodes) was given its two tracks between ground shield tracks, after which the two latch nodes carried 17.98 fF of wiring each.
+
+That layout met the sigma (4.19 mV over 30 samples, ``signoff sim signoff/sense_amp.toml offset --corner tt --samples 30``) but its offsets lay between 6.1 and 20.8 mV. Without mismatch it flipped at +14.0 mV with the input ramped up and at -18.5 mV with it ramped down, against 0.22 mV up for the schematic (``signoff sim signoff/sense_amp.toml offset --corner tt --samples 0`` with and without ``--schematic``, and private copies of its deck under ``build/dev/core/x`` with the ramp reversed or with groups of wiring capacitors removed). With every wiring capacitor removed it flipped at +0.25 mV, so the offset was hysteresis caused by the wiring. With the drawn wiring the 0.7 um precharge devices did not restore the nodes within the low half of the clock: at the next sampling edge latch_p stood at 1.19 V and latch_n at 1.35 V, so the previous decision carried over. The precharge devices were widened to 1.4 um in schematic and layout. The drain nodes of the input pair then differed by 0.3 fF, mostly because the stubs to the upper track of each pair ran one track pitch further beside the other net's stubs, so the stubs of a pair now run to the farther of its two tracks. Last, the contacted stack node of the set and reset stacks moves the latch input's stub away from the decision's.
+
+Each pair of flip points below is for the up and down ramps at tt without mismatch in the private decks.
+
+==========================================================  ===========  ==========
+Layout                                                      Up (mV)      Down (mV)
+==========================================================  ===========  ==========
+shields, 0.7 um precharge                                   +14.0        -18.5
+1.4 um precharge                                            +0.89        -4.07
+stubs of a pair run to one height                           +3.27        -2.82
+stack node of the set and reset stacks contacted            +2.49        -2.22
+==========================================================  ===========  ==========
+
+Not kept: a 2 um pull-down in the second clock inverter gave +9.18 and -13.5 mV alone and +2.46 and -5.74 mV with the wider precharge, and 2 um precharge devices gave +1.69 and -5.30 mV, because the heavier clock net fell later. Removing the wiring capacitors of the decision, dout and stack nets took the hysteresis to about ±0.6 mV, so the remaining ±2.4 mV (the schematic has about ±1.3 mV) comes from the held decision coupling back into the latch nodes through 0.7 to 1.1 fF of stub and gate wiring. The offset row is judged on sigma and is met; the hysteresis is not a row.
+
+Extracted core silent at ss_cold
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+With the 1.4 um precharge the extracted core met the sigma at ss_hot (5.62 mV over 30 samples) but at ss_cold 28 of 30 samples never raised DOUT (``signoff sim signoff/sense_amp.toml offset --corner ss_cold --samples 30``), and the nominal run did not either, while the schematic flipped at +0.35 mV (``--samples 0`` with and without ``--schematic``). Waveforms of a private copy of the deck showed two causes at 1.22 V and -40 C. The clock fell 1.5 ns after CLK, through the 1 um standard PMOS of the first inverter and the 1 um pull-down of the second, into a clock net that the wider precharge and the wiring had loaded, so the precharge had about 0.8 ns. And once the StrongARM decided, the 0.42 um standard PMOS of the SR latch lifted the decision net, which carries about 18 fF of drawn wiring, only to 0.5 V before the precharge took the latch node back, so the SR latch never flipped.
+
+Variants were tried in private copies of the extracted netlist at ss_cold (flip points with the ramp up and down, no mismatch):
+
+=================================================================================  ===========  ==========
+Variant                                                                            Up (mV)      Down (mV)
+=================================================================================  ===========  ==========
+clock first PMOS and second NMOS 2 um, SR latch 1 um standard PMOS, 0.84 um NMOS   +16.9        -12.6
+clock 3 um and 4 um, same SR latch                                                 no flip      no flip
+SR latch 1 um low-threshold PMOS, 0.84 um NMOS, clock as before                    no flip      no flip
+clock 2 um, SR latch 1 um low-threshold PMOS, 0.84 um NMOS                         +5.61        -5.48
+clock 3 um, same SR latch                                                          +9.68        -9.02
+clock 2 um with a low-threshold first PMOS, same SR latch                          +11.2        -10.5
+clock 2 um, SR latch 2 um low-threshold PMOS, 1 um NMOS (kept)                     +3.40        -3.81
+clock 2 um, SR latch 3 um low-threshold PMOS, 1.5 um NMOS                          +3.28        -3.42
+=================================================================================  ===========  ==========
+
+A faster clock fall shortened the time that the SR latch had to flip, which is why the stronger clock buffers alone made things worse. The kept variant gives +0.38 and -0.84 mV at tt. It is now in schematic and layout, and the drawn core gives +0.38 and -0.88 mV at tt and +3.38 and -3.83 mV at ss_cold in the same decks.
+
+First decision after the hold unresolved with the drawn core
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+With the core as it stood after the ss_cold fix, ``holdopen`` on a private copy of the receiver's configuration that names the drawn layout for sense_amp (``signoff sim build/dev/core/biax_tier.toml holdopen --corner tt --at hold_phase=0,90,180,270``) printed no first_bit_ok at any phase: one nanosecond after the clock edge the latch nodes were only 0.62 V apart, and in the wrong direction. The schematic in the same bench split by 1.28 V and decided right. Waveforms of a private copy of the deck showed 290 ps from CLK to the tail, against about 180 ps for the schematic, and a latch that took about 900 ps to regenerate, so the decision followed the carrier past its zero crossing. Each latch node carried about 19 fF of drawn wiring, of which 6.6 fF was coupling to the other latch node through the neighbouring track, and the input pair of 6 um by 0.5 um could not pull it down fast. Variants in private copies of the extracted netlist, each at the bench's 200 ps clock lead and tt:
+
+=====================================================================  ==============  ===============================
+Variant                                                                CLK to tail     latch split 1 ns after the edge
+=====================================================================  ==============  ===============================
+as drawn                                                               289 ps          -0.62 V
+shield track between the two latch nodes and the two drain nodes       295 ps          -0.63 V
+latch devices 4 um                                                     295 ps          -0.61 V
+input pair 12 um by 0.25 um                                            295 ps          -1.02 V (right at 400 ps lead)
+input pair 12 by 0.25, first clock NMOS 2 um, second clock PMOS 6 um   183 ps          +0.98 V
+=====================================================================  ==============  ===============================
+
+The shields, the 12 um by 0.25 um input pair (the same 3 um² a device, as four fingers of 3 um) and the faster clock buffer were kept. Drawn, the wider fingers add drain junction, and the core splits by 0.35 V at 200 ps of lead and by 1.05 to 1.15 V from 300 to 600 ps at tt; at 700 ps it decides wrong. At ss_cold the lead needs 400 ps or more (0.66 V at 400 ps, 0.85 V at 500 ps), at ff_cold 300 to 500 ps all resolve, and at ss_hot the split stays under half the rail below 500 ps (0.44 V at 400 ps, 0.61 V at 500 ps, 0.67 V at 600 ps) although DOUT is right in each case (``signoff sim build/dev/core/biax_tier.toml holdopen --corner C --at hold_phase=0,180 --at clock_lead=...``). The schematic resolves at 200 to 450 ps of lead and decides wrong at 500 ps at tt (``signoff sim signoff/biax_tier.toml holdopen --corner tt --at clock_lead=...``). No single lead suits the schematic and the drawn core at every corner, so the bench's 200 ps lead was left as it is. The faster clock made the ss_cold hysteresis worse: the flip points are +7.57 and -8.08 mV at ss_cold and +0.33 and -0.80 mV at tt without mismatch.
+
+Final figures of the drawn core
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The cell is 60 um by 56.75 um (3,405 um²) with 197 fF of extracted wiring. ``signoff run signoff/sense_amp.toml -j 2`` passes DRC, LVS (39 devices, 10 ports) and the offset row at tt (4.73 mV). The offset at the other corners, from ``signoff sim signoff/sense_amp.toml offset --corner C --samples 30``, each over 30 samples with the input ramped up:
+
+=========  ==============  =========  ====================
+Corner     Sigma (mV)      Mean (mV)  Range (mV)
+=========  ==============  =========  ====================
+tt         4.73            -0.54      -8.87 to 8.74
+ss_cold    5.95            7.74       -2.40 to 25.15
+ss_hot     4.87            1.62       -7.19 to 10.42
+ff_cold    4.57            -0.57      -8.53 to 8.67
+=========  ==============  =========  ====================
+
+The ss_cold mean is the hysteresis of the previous section. The bias resistors were not resized: 1,300 um of res_high_po at 0.35 um fits as two mirrored serpentines of 44 segments under the capacitors. A private deck that steps VREF by 100 mV with the clock running on the extracted core at tt (``build/dev/core/tau``) gives 1.294 Mohm for each bias resistor and a time constant of 250 ns from the averages 100, 200 and 300 ns after the step, against the schematic comment's 230 ns.
+
+On the private copy of the receiver's configuration with the drawn core (``signoff sim build/dev/core/biax_tier.toml holdopen --corner tt --at hold_phase=0,90,180,270``) the residual when the hold opens is -1.46 to 3.83 mV and DOUT is right at all four phases, but the latch split one nanosecond after the edge is 0.12 to 0.35 V, so first_bit_ok is not printed and hold_first_bit is not measured. The committed configuration, which still simulates the schematic, gives a residual of -2.77 to 3.65 mV and the first bit right at all four phases (``signoff sim signoff/biax_tier.toml holdopen --corner tt --at hold_phase=0,90,180,270``). The offset at tt over 30 samples is 4.73 mV with the drawn core and 4.39 mV with the schematic in the same configuration pair (``signoff sim ... offset --corner tt --samples 30``).
+
+Drawn core one bit late in the stream
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+With the receiver's configuration naming the drawn layout for the core, ``stream`` gave 43, 77 and 74 bit errors at tt, ss_cold and ss_hot and none at ff_cold (``signoff sim signoff/biax_tier.toml stream --corner tt,ss_cold,ss_hot,ff_cold``), and CLK phases from 2.8 to 3.1 ns changed nothing at tt and ss_hot. Every wrong decision at the slow corners was a bit after a phase reversal that repeated the bit before it, and at tt every wrong one was a 0 after a reversal, so DOUT was read before the new decision had reached it. A private copy of ``holdopen`` with more probes (``signoff sim build/dev/lead/lead.toml probe --corner tt,ss_hot``) showed the latch nodes 0.35 V apart 1 ns after the CLK edge at tt and DOUT moving 2.67 ns after that edge, past the falling edge that captures it. Each latch node carried about 10 fF of drawn wiring and 4 fF to the other, against 2 um latch devices and a 4 um tail. Widening the tail to 6 um and the four latch devices to 3 um, the drawn row's full height, in a private copy of the extracted netlist split the latch nodes by 1.09 V 1 ns after the edge at tt, and DOUT moved 1.39 ns after it. The same sizes are now in the schematic and the layout, and the extracted core splits by 1.05 V at tt, 1.37 V at ff_cold, and 0.83 and 1.04 V at ss_hot and ss_cold 1 ns after the edge (same private probe).
+
+The faster core decides the sign of a later part of the carrier than the schematic, because its clock path and its integration are still slower. ``holdopen`` with its 200 ps clock lead decided wrong at ss_cold and ss_hot, and a sweep of the lead from 200 to 600 ps (``signoff sim signoff/biax_tier.toml holdopen --corner tt,ss_cold,ss_hot,ff_cold --at hold_phase=0,180 --at clock_lead=200p,300p,400p,500p,600p``) found the first bit right at every corner from 400 to 500 ps. The bench now leads by 450 ps.
+
+Slow fall of DOUT after a reversal
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+With the wider latch and tail, ``stream`` on the extracted core still gave 16 to 36 errors at tt and 38 at the slow corners at CLK phases of 2.9 to 3.1 ns (``signoff sim signoff/biax_tier.toml stream --corner tt,ss_cold,ss_hot,ff_cold --at clk_phase=2.7n,2.9n,3.1n,3.3n``, and the same with 2.9n,3.0n,3.1n after the widening). Every error was a 0 after a 1. Read from the waveforms, DOUT rose 1.4 to 1.5 ns after the CLK edge at tt but fell 1.9 to 2.0 ns after it, because a 0 passes two gates of the NAND latch (the reset side raises decision_b, which then pulls decision down) where a 1 passes one. A private probe that reverses the carrier between two samples (``signoff sim build/dev/lead/lead.toml fall --corner tt,ss_cold,ss_hot``) gave 3.04 ns from CLK to the falling DOUT at ss_cold with a 1.22 V rail, 570 ps of it in the first latch gate, 360 ps in the second and 1.32 ns in the output gate and inverter, which were minimum devices driving the drawn wiring. The tracks of decision and decision_b, which lay side by side and switch in opposite directions, were separated by the rail_ok track (their coupling fell from 6.4 to 3.7 fF), the latch's stacked NMOS were widened to 2 um and its low-threshold PMOS to 3 um, and the output gate and inverter to 2 um NMOS and 2 and 3 um PMOS. The same probe then gave 2.52 ns at ss_cold and 1.47 ns at tt, and ``stream`` had no error at any corner at 2.9 and 3.0 ns (``signoff sim signoff/biax_tier.toml stream --corner tt,ss_cold,ss_hot,ff_cold --at clk_phase=2.9n,3.0n``). A 0 after a reversal still settles as late as 1.98 ns after the edge at ss_hot, against the 2.0 ns of the falling edge that captures it, and the larger clocked devices raised the quiescent current at tt from about 138 to 177 uA (``signoff sim signoff/biax_tier.toml quiescent --corner tt``), close to the 180 uA limit.

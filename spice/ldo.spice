@@ -13,10 +13,11 @@ xm5 tail nbias vss vss sky130_fd_pr__nfet_01v8 w=7 l=1 ad=2.03 as=2.03 pd=14.58 
 * start-up boost of the tail
 xm6 tail boost vss vss sky130_fd_pr__nfet_01v8 w=6 l=0.5 ad=1.74 as=1.74 pd=12.58 ps=12.58
 xm7 boost rail_up vrect vrect sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xm8 boost rail_up vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=8 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xm8 boost rail_up vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=16 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xc6 boost vss sky130_fd_pr__cap_mim_m3_1 w=7 l=7
 * the boost gate swings to vrect rather than following nbias, so it runs before the bias starts and adds no load to nbias
-* the weak pull-down and xc6 fade the boost over some tens of ns, because a step of the tail kicks the feedback node, and the rail through the cascode source
+* the weak pull-down and xc6 fade the boost over about 100 ns, because a step of the tail kicks the feedback node, and the rail through the cascode source
+* a 60 ns fade was faster than the loop without the boost settles and lifted the rail to 1.37 V at ff and 85 C
 
 * bias detect
 xm11 unbiased vss vrect vrect sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20 ad=0.12 as=0.12 pd=1.42 ps=1.42
@@ -31,7 +32,7 @@ xm20 gate gate preset vrect sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.
 * until the bias starts the pass gate is held about one threshold below vrect, so it has little left to slew when the amplifier wakes
 * the pass device leaks enough meanwhile to precharge the rail partway, which is harmless before release
 xm16 reference unbiased vref vref sky130_fd_pr__pfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xm17 reference unbiased vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xm17 reference unbiased vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=8 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xc1 reference vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 * the ramp device's well sits on vref, whose own source keeps it biased before vrect rises
 

@@ -4,12 +4,14 @@
 xm1 pbias pbias vrail vrail sky130_fd_pr__pfet_01v8_lvt w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xm2 pbias vref vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=8 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
-* rail divider, 45 of 59 units below the tap
-xr1 vrail upper vss sky130_fd_pr__res_high_po w=1 l=35
+* rail divider, 1.23 V rising and 1.12 V falling
+xr1 vrail upper vss sky130_fd_pr__res_high_po w=1 l=160
 xr2 upper tap vss sky130_fd_pr__res_high_po w=1 l=319
 xr3 tap vss vss sky130_fd_pr__res_high_po w=1 l=1305
+xc2 vrail tap sky130_fd_pr__cap_mim_m3_1 w=12 l=12
+* xc2 keeps tap on its ratio while the rail ramps, because the long divider alone lagged the rail by about 15 ns at ss_cold
 
-* hysteresis, shorts three units once tripped
+* hysteresis, shorts xr1 once tripped
 xm3 upper tripped_b vrail vrail sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * comparator
@@ -17,7 +19,7 @@ xm4 compare tap common vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.
 xm5 mirror vref common vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xm6 mirror mirror vrail vrail sky130_fd_pr__pfet_01v8_lvt w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xm7 compare mirror vrail vrail sky130_fd_pr__pfet_01v8_lvt w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xm8 common vref vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xm8 common vref vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * logic levels
 xm9 tripped compare vrail vrail sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
@@ -29,7 +31,7 @@ xm12 tripped_b tripped vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=
 xm13 charge tripped_b vrail vrail sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xm14 delay pbias charge vrail sky130_fd_pr__pfet_01v8_lvt w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xm15 delay tripped_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xc1 delay vss sky130_fd_pr__cap_mim_m3_1 w=3 l=3
+xc1 delay vss sky130_fd_pr__cap_mim_m3_1 w=1.5 l=1.5
 
 * output
 xm16 held delay vrail vrail sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
