@@ -901,4 +901,4 @@ One crossing changed the reset. With a rising threshold of 1.15 V and a release 
 Circuits as run
 ---------------
 
-The bias, regulator and reset were run as committed with this document. The sense amplifier, the rectifier and the clamp were being reworked while these runs were made, and each was run as it then stood in the working tree. The sense-amplifier rows in the table came from the core's schematic before its latest revision. The drawn core, which ``benches/crossed.toml`` now names as it does in ``signoff/biax_tier.toml``, was run again in ``holdopen`` alone (``signoff sim benches/crossed.toml holdopen --corner X`` for each crossing X): HOLD_RERUN The offset rows were not run again on the drawn core at the crossings. The clamp in the ``startup``, ``stability`` and ``regulation`` rows already had its level near 1.60 V (the clamp-alone reservoir reads 1.57 to 1.67 V there), and the ``rectifier`` rows and the stream were run last, on the rectifier and clamp as they stood at the end. ``quiescent`` and ``power`` were not run at the crossings, and ``stream`` only at ff_hot_1v62.
+The bias, regulator and reset were run as committed with this document. The sense amplifier, the rectifier and the clamp were being reworked while these runs were made, and each was run as it then stood in the working tree. The sense-amplifier rows in the table came from the core's schematic before its latest revision. The drawn core, which ``benches/crossed.toml`` now names as it does in ``signoff/biax_tier.toml``, was run again in ``holdopen`` alone (``signoff sim benches/crossed.toml holdopen --corner X`` for each crossing X): the first bit was right at all four carrier phases at every crossing, and the residual when the hold opened lay between -2.68 and 3.73 mV at ss_cold_low, -2.36 and 3.16 mV at ff_hot_1v62, -2.14 and 2.62 mV at ff_cold_high, -1.07 and 4.12 mV at tt_cold, -2.10 and 3.08 mV at tt_hot, -0.88 and 3.22 mV at sf and -2.53 and 3.29 mV at fs. The offset rows were not run again on the drawn core at the crossings. The clamp in the ``startup``, ``stability`` and ``regulation`` rows already had its level near 1.60 V (the clamp-alone reservoir reads 1.57 to 1.67 V there), and the ``rectifier`` rows and the stream were run last, on the rectifier and clamp as they stood at the end. ``quiescent`` and ``power`` were not run at the crossings, and ``stream`` only at ff_hot_1v62.

@@ -604,3 +604,8 @@ Slow fall of DOUT after a reversal
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
 With the wider latch and tail, ``stream`` on the extracted core still gave 16 to 36 errors at tt and 38 at the slow corners at CLK phases of 2.9 to 3.1 ns (``signoff sim signoff/biax_tier.toml stream --corner tt,ss_cold,ss_hot,ff_cold --at clk_phase=2.7n,2.9n,3.1n,3.3n``, and the same with 2.9n,3.0n,3.1n after the widening). Every error was a 0 after a 1. Read from the waveforms, DOUT rose 1.4 to 1.5 ns after the CLK edge at tt but fell 1.9 to 2.0 ns after it, because a 0 passes two gates of the NAND latch (the reset side raises decision_b, which then pulls decision down) where a 1 passes one. A private probe that reverses the carrier between two samples (``signoff sim build/dev/lead/lead.toml fall --corner tt,ss_cold,ss_hot``) gave 3.04 ns from CLK to the falling DOUT at ss_cold with a 1.22 V rail, 570 ps of it in the first latch gate, 360 ps in the second and 1.32 ns in the output gate and inverter, which were minimum devices driving the drawn wiring. The tracks of decision and decision_b, which lay side by side and switch in opposite directions, were separated by the rail_ok track (their coupling fell from 6.4 to 3.7 fF), the latch's stacked NMOS were widened to 2 um and its low-threshold PMOS to 3 um, and the output gate and inverter to 2 um NMOS and 2 and 3 um PMOS. The same probe then gave 2.52 ns at ss_cold and 1.47 ns at tt, and ``stream`` had no error at any corner at 2.9 and 3.0 ns (``signoff sim signoff/biax_tier.toml stream --corner tt,ss_cold,ss_hot,ff_cold --at clk_phase=2.9n,3.0n``). A 0 after a reversal still settles as late as 1.98 ns after the edge at ss_hot, against the 2.0 ns of the falling edge that captures it, and the larger clocked devices raised the quiescent current at tt from about 138 to 177 uA (``signoff sim signoff/biax_tier.toml quiescent --corner tt``), close to the 180 uA limit.
+
+Offset row at ss_cold with the faster latch
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+With the output stage and the NAND latch widened, ``offset`` at ss_cold gave offsets of +5.1 to +32.3 mV in 29 of 30 samples, a mean of +18.4 mV, and sample 9 did not flip at all within the ramp of -50 to +50 mV, so the row has no figure there (``signoff sim signoff/biax_tier.toml offset --corner tt,ss_cold,ss_hot,ff_cold --samples 30``; tt, ss_hot and ff_cold gave 4.67, 4.94 and 4.49 mV). The ramp starts with DOUT low, so a positive mean is the held 0 pulling each decision towards itself, as in the earlier hysteresis notes. Returning the NAND latch to 2 um pull-ups and 1 um stacks, with the wider output stage kept, brought every sample into the ramp (+2.4 to +43.5 mV, sigma 7.83 mV at ss_cold, ``signoff sim signoff/biax_tier.toml offset --corner ss_cold --samples 30``), but ``stream`` then gave 38 errors at ss_cold and at ss_hot (``signoff sim signoff/biax_tier.toml stream --corner ss_cold,ss_hot,tt --at clk_phase=3.0n``), because a 0 after a 1 again settled after the falling edge (2.89 ns in the private reversal probe at ss_cold). The wider latch was kept, since the stream is the receiver's function, and the offset row at ss_cold stays open. Buffering the latch nodes from the NAND latch, so that the held decision no longer loads them, was not tried.

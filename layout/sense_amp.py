@@ -280,7 +280,7 @@ def transistors(canvas):
 
     # nmos row
     # the stack node is contacted only to keep the latch input's stub away from the decision's
-    set_n = [["decision", ("decision_b", 0.15), "set_stack", ("latch_n", 0.15), "vss"], 1.0]
+    set_n = [["decision", ("decision_b", 0.15), "set_stack", ("latch_n", 0.15), "vss"], 2.0]
     latch_n = [["latch_n", ("latch_p", 0.3), "drain_p"], 3.0]
     tail = [["vss", ("clock", 0.15), "tail"], 3.0]
     # input pair as abba in fingers of 3 um, dummies at the ends tied off to the tail
@@ -297,7 +297,7 @@ def transistors(canvas):
     place(nmos, (clock_n, core, out_n))
 
     # pmos row
-    set_p = [["decision", ("latch_n", 0.35), "vrail", ("decision_b", 0.35), "decision"], 2.0]
+    set_p = [["decision", ("latch_n", 0.35), "vrail", ("decision_b", 0.35), "decision"], 3.0]
     latch_p = [["vrail", ("latch_p", 0.35), "latch_n"], 3.0]
     precharge = [["latch_n", ("clock", 0.35), "vrail", ("clock", 0.35), "drain_p"], 1.4]
     clock_b = [["clock", ("clock_b", 0.35), "vrail"], 3.0]

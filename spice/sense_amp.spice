@@ -54,15 +54,16 @@ xm_precharge_drain_n drain_n clock vrail vrail sky130_fd_pr__pfet_01v8_lvt w=1.4
 
 * nand sr latch
 * the latch outputs drive the bottom of each stack, so their load does not depend on the held state
-* low-threshold 2 um pull-ups, because each drawn decision net carries about 18 fF and must flip within one evaluation at ss_cold
-xm_set_a decision latch_n vrail vrail sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xm_set_b decision decision_b vrail vrail sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xm_set_c decision decision_b set_stack vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xm_set_d set_stack latch_n vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xm_reset_a decision_b latch_p vrail vrail sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xm_reset_b decision_b decision vrail vrail sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xm_reset_c decision_b decision reset_stack vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xm_reset_d reset_stack latch_p vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* low-threshold 3 um pull-ups and 2 um stacks, because each drawn decision net carries about 18 fF and a 0 after a 1
+* passes both gates of the latch, which must settle before the falling edge at ss_cold
+xm_set_a decision latch_n vrail vrail sky130_fd_pr__pfet_01v8_lvt w=3 l=0.35 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xm_set_b decision decision_b vrail vrail sky130_fd_pr__pfet_01v8_lvt w=3 l=0.35 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xm_set_c decision decision_b set_stack vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xm_set_d set_stack latch_n vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xm_reset_a decision_b latch_p vrail vrail sky130_fd_pr__pfet_01v8_lvt w=3 l=0.35 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xm_reset_b decision_b decision vrail vrail sky130_fd_pr__pfet_01v8_lvt w=3 l=0.35 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xm_reset_c decision_b decision reset_stack vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xm_reset_d reset_stack latch_p vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * output gate, low while rail_ok is low
 xm_gate_a dout_b decision vrail vrail sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58

@@ -61,7 +61,7 @@ The slow corners leave a window of only 0.1 to 0.3 ns, because the drawn core's 
 |---|---|---|---|---|
 | Loopback errors, read on the scan pins | 0 | 0 at every corner, 147 to 151 bits checked | `signoff sim signoff/biax_tier.toml testmode --corner tt,ss_cold,ss_hot,ff_cold` (extracted core) | met |
 | Test-mode release (ns) | at most 300 | 16.7 to 30.2 | same run | met |
-| Offset sigma, 30 seeds (mV) | at most 8 | OFFSET_RANGE | `signoff sim signoff/biax_tier.toml offset --corner tt,ss_cold,ss_hot,ff_cold --samples 30` (extracted core) | met |
+| Offset sigma, 30 seeds (mV) | at most 8 | 4.67 (tt), 4.94 (ss_hot), 4.49 (ff_cold); at ss_cold one sample does not flip within ±50 mV and the other 29 give 6.45 with a mean of +18.4 | `signoff sim signoff/biax_tier.toml offset --corner tt,ss_cold,ss_hot,ff_cold --samples 30` (extracted core) | missed at ss_cold |
 | First bit after the input hold opens, four carrier phases | 1 | 1 at every corner and phase | `signoff sim signoff/biax_tier.toml holdopen --corner tt,ss_cold,ss_hot,ff_cold` (extracted core) | met |
 | Input residual when the hold opens (mV) | within 10 | -3.32 to 3.95 | same run | met |
 | Quiescent current, tt (uA) | at most 180 | 177.2 | `signoff sim signoff/biax_tier.toml quiescent --corner tt` (extracted core) | met, 2.8 uA margin |
@@ -85,7 +85,7 @@ The slow corners leave a window of only 0.1 to 0.3 ns, because the drawn core's 
 
 The rows of the offset, hold, loopback, quiescent, start-up, sequence and stream benches were run on the circuits of this commit. The regulation, stability and rectifier rows were run on the present regulator, reset, bias, clamp and rectifier before the last changes to the sense-amplifier core, which those benches do not contain. Each corner (C) above is one of tt, ss_cold, ss_hot and ff_cold.
 
-The drawn core passes its own configuration: `signoff run signoff/sense_amp.toml` ends SIGNOFF PASS with zero DRC errors, an LVS match and OFFSET_SA. The layout is 60 x 56.75 um (3,405 um2) and is drawn by `layout/sense_amp.py`, which `make layout` runs.
+The drawn core has its own configuration, `signoff/sense_amp.toml`, of kind analog, with DRC, LVS and the offset row at tt on the extracted netlist. On the final core `signoff run signoff/sense_amp.toml --only drc,lvs` found zero DRC errors and an LVS match. A whole run of that configuration, with the offset row, ended SIGNOFF PASS on the core as it stood before the output stage and the NAND latch were widened, and was not repeated locally on the final core. CI runs it whole. The layout is 60 x 56.75 um (3,405 um2) and is drawn by `layout/sense_amp.py`, which `make layout` runs.
 
 ![Sense-amplifier core](doc/sense_amp_layout.png)
 
