@@ -79,7 +79,7 @@ The slow corners leave a window of only 0.1 to 0.3 ns, because the drawn core's 
 | Rectifier current with the reservoir held at 1.6 V (mA) | | 1.58 (ss_hot) to 4.91 (ff_cold) | same run | printed |
 | Power chain from a link stand-in, release (ns) | at most 300 | 118 to 267 | same run | met |
 | Power chain from a link stand-in, rail after release (V) | 1.22 to 1.38 | 1.272 to 1.345 | same run | met |
-| Power delivered at 1.30 V, tt, 1.98 V driver (mW, stretch) | at least 1 | no figure: the rail did not fall to 1.22 V before the load ramp ended at 3 mA, so the bench's measure found no exit point | `signoff run signoff/biax_tier.toml` on a clean clone | not measured |
+| Power delivered at 1.30 V, tt, 1.98 V driver (mW, stretch) | at least 1 | no figure: the bench's measure found no point where the rail falls to 1.22 V within its load ramp to 3 mA | `signoff run signoff/biax_tier.toml` on a clean clone | not measured |
 | BER at the slow corners (model) | at most 1e-9 | | | not built |
 | Logic bench and flow rows | | | | not built |
 
