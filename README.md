@@ -77,15 +77,15 @@ The slow corners leave a window of only 0.1 to 0.3 ns, because the drawn core's 
 | Rectifier stress with the reservoir held at 1.6 V (V) | at most 1.95 | 1.821 to 1.941 (ss_hot) | `signoff sim signoff/biax_tier.toml rectifier --corner C` | met |
 | Rectifier idle current, carrier off at 1.95 V (uA) | at most 5 | 1.97 to 3.84 | same run | met |
 | Rectifier current with the reservoir held at 1.6 V (mA) | | 1.58 (ss_hot) to 4.91 (ff_cold) | same run | printed |
-| Power chain from a link stand-in, release (ns) | at most 300 | 118 to 267 | same run | met |
-| Power chain from a link stand-in, rail after release (V) | 1.22 to 1.38 | 1.272 to 1.345 | same run | met |
+| Power chain from a link stand-in, release (ns) | at most 300 | 118 to 267 | the `sequence startup` run above | met |
+| Power chain from a link stand-in, rail after release (V) | 1.22 to 1.38 | 1.272 to 1.345 | the `sequence startup` run above | met |
 | Power delivered at 1.30 V, tt, 1.98 V driver (mW, stretch) | at least 1 | no figure: the bench's measure found no point where the rail falls to 1.22 V within its load ramp to 3 mA | `signoff run signoff/biax_tier.toml` on a clean clone | not measured |
 | BER at the slow corners (model) | at most 1e-9 | | | not built |
 | Logic bench and flow rows | | | | not built |
 
 The rows of the offset, hold, loopback, quiescent, start-up, sequence and stream benches were run on the circuits of this commit. The regulation, stability and rectifier rows were run on the present regulator, reset, bias, clamp and rectifier before the last changes to the sense-amplifier core, which those benches do not contain. Each corner (C) above is one of tt, ss_cold, ss_hot and ff_cold.
 
-The drawn core has its own configuration, `signoff/sense_amp.toml`, of kind analog, with DRC, LVS and the offset row at tt on the extracted netlist. On the final core `signoff run signoff/sense_amp.toml --only drc,lvs` found zero DRC errors and an LVS match. A whole run of that configuration, with the offset row, ended SIGNOFF PASS on the core as it stood before the output stage and the NAND latch were widened, and was not repeated locally on the final core. CI runs it whole. The layout is 60 x 56.75 um (3,405 um2) and is drawn by `layout/sense_amp.py`, which `make layout` runs.
+The drawn core has its own configuration, `signoff/sense_amp.toml`, of kind analog, with DRC, LVS and the offset row at tt on the extracted netlist. A clean-clone run of `.ci/run` on the final core ended `signoff run signoff/sense_amp.toml` with SIGNOFF PASS: zero DRC errors, an LVS match and the offset row met at tt. The layout is 60 x 56.75 um (3,405 um2) and is drawn by `layout/sense_amp.py`, which `make layout` runs.
 
 ![Sense-amplifier core](doc/sense_amp_layout.png)
 
