@@ -16,7 +16,7 @@ LOGIC := build/logic
 
 export TMPDIR ?= /tmp
 
-.PHONY: all logic stimulus sim corners mc testmode phase plots test clean
+.PHONY: all logic layout stimulus sim corners mc testmode phase plots crossed test clean
 
 all: logic layout
 
@@ -77,8 +77,6 @@ test: logic
 LAYOUT := build/layout
 LAYOUT_PYTHON ?= $(or $(PYTHON_EXE),$(PYTHON))
 
-.PHONY: layout
-
 layout:
 	mkdir -p $(LAYOUT)
 	$(LAYOUT_PYTHON) layout/sense_amp.py $(LAYOUT)/sense_amp.gds doc/sense_amp_layout.png
@@ -93,7 +91,6 @@ SKEWS := sf fs
 CROSSED_BENCHES := startup regulation stability sequence holdopen testmode rectifier
 SKEW_BENCHES := regulation holdopen
 
-.PHONY: crossed
 crossed: logic layout
 	for corner in $(CROSSINGS); do for bench in $(CROSSED_BENCHES); do \
 	  signoff sim $(CROSSED) $$bench --corner $$corner --out build/sim/crossed/$$bench-$$corner -j 1 || exit 1; done; done
