@@ -10,10 +10,10 @@ vreversing reversing 0 pwl(0n {vdd} 0.475n {vdd} 0.525n 0 0.975n 0 1.025n {vdd} 
 vburst burst 0 pulse(0 {vdd} 0.2n 50p 50p 450p 1n 10)
 
 * tuning and amplifier coupling load on each receive coil
-* the tuning halves are 14.14 um square, retuned for the rectifier's own capacitance
+* the tuning halves are 12 um square, retuned for the rectifier's own capacitance
 .subckt rx_load rxp rxn vss
-xtunea rxp rxn sky130_fd_pr__cap_mim_m3_1 w=14.14 l=14.14
-xtuneb rxn rxp sky130_fd_pr__cap_mim_m3_1 w=14.14 l=14.14
+xtunea rxp rxn sky130_fd_pr__cap_mim_m3_1 w=12 l=12
+xtuneb rxn rxp sky130_fd_pr__cap_mim_m3_1 w=12 l=12
 ccouplep rxp inp 20f
 ccouplen rxn inn 20f
 cinputp inp vss 180f

@@ -1,22 +1,23 @@
 .subckt tx_link data vtx rxp rxn vss
 
 * buffers for leg a
-xa1p a1 data vtx vtx sky130_fd_pr__pfet_01v8 w=4.8 l=0.15 ad=0.696 as=0.696 pd=9.89 ps=9.89
-xa1n a1 data vss vss sky130_fd_pr__nfet_01v8 w=1.3 l=0.15 ad=0.189 as=0.189 pd=3.19 ps=3.19
-xa2p a2 a1 vtx vtx sky130_fd_pr__pfet_01v8 w=19.2 l=0.15 nf=2 ad=1.392 as=2.784 pd=19.78 ps=39.56
-xa2n a2 a1 vss vss sky130_fd_pr__nfet_01v8 w=5.2 l=0.15 ad=0.754 as=0.754 pd=10.69 ps=10.69
-xa3p a3 a2 vtx vtx sky130_fd_pr__pfet_01v8 w=76 l=0.15 nf=4 ad=5.51 as=8.27 pd=39.16 ps=58.74
-xa3n a3 a2 vss vss sky130_fd_pr__nfet_01v8 w=20 l=0.15 nf=2 ad=1.45 as=2.9 pd=20.58 ps=41.16
+xa1p a1 data vtx vtx sky130_fd_pr__pfet_01v8 w=9 l=0.15 ad=1.305 as=1.305 pd=18.29 ps=18.29
+xa1n a1 data vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.435 as=0.435 pd=6.29 ps=6.29
+xa2p a2 a1 vtx vtx sky130_fd_pr__pfet_01v8 w=36 l=0.15 nf=4 ad=2.61 as=3.915 pd=37.16 ps=55.74
+xa2n a2 a1 vss vss sky130_fd_pr__nfet_01v8 w=12 l=0.15 nf=2 ad=0.87 as=1.74 pd=12.58 ps=25.16
+* last stage at a fan-out of two into the legs, for 50 ps gate edges at ss_hot
+xa3p a3 a2 vtx vtx sky130_fd_pr__pfet_01v8 w=135 l=0.15 nf=14 ad=9.787 as=11.19 pd=139.1 ps=158.9
+xa3n a3 a2 vss vss sky130_fd_pr__nfet_01v8 w=45 l=0.15 nf=6 ad=3.262 as=4.35 pd=46.74 ps=62.32
 
 * buffers for leg b, one extra small stage for the complement
-xb0p b0 data vtx vtx sky130_fd_pr__pfet_01v8 w=2.4 l=0.15 ad=0.348 as=0.348 pd=5.09 ps=5.09
-xb0n b0 data vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.122 as=0.122 pd=1.97 ps=1.97
-xb1p b1 b0 vtx vtx sky130_fd_pr__pfet_01v8 w=4.8 l=0.15 ad=0.696 as=0.696 pd=9.89 ps=9.89
-xb1n b1 b0 vss vss sky130_fd_pr__nfet_01v8 w=1.3 l=0.15 ad=0.189 as=0.189 pd=3.19 ps=3.19
-xb2p b2 b1 vtx vtx sky130_fd_pr__pfet_01v8 w=19.2 l=0.15 nf=2 ad=1.392 as=2.784 pd=19.78 ps=39.56
-xb2n b2 b1 vss vss sky130_fd_pr__nfet_01v8 w=5.2 l=0.15 ad=0.754 as=0.754 pd=10.69 ps=10.69
-xb3p b3 b2 vtx vtx sky130_fd_pr__pfet_01v8 w=76 l=0.15 nf=4 ad=5.51 as=8.27 pd=39.16 ps=58.74
-xb3n b3 b2 vss vss sky130_fd_pr__nfet_01v8 w=20 l=0.15 nf=2 ad=1.45 as=2.9 pd=20.58 ps=41.16
+xb0p b0 data vtx vtx sky130_fd_pr__pfet_01v8 w=4.5 l=0.15 ad=0.6525 as=0.6525 pd=9.29 ps=9.29
+xb0n b0 data vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.2175 as=0.2175 pd=3.29 ps=3.29
+xb1p b1 b0 vtx vtx sky130_fd_pr__pfet_01v8 w=9 l=0.15 ad=1.305 as=1.305 pd=18.29 ps=18.29
+xb1n b1 b0 vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.435 as=0.435 pd=6.29 ps=6.29
+xb2p b2 b1 vtx vtx sky130_fd_pr__pfet_01v8 w=36 l=0.15 nf=4 ad=2.61 as=3.915 pd=37.16 ps=55.74
+xb2n b2 b1 vss vss sky130_fd_pr__nfet_01v8 w=12 l=0.15 nf=2 ad=0.87 as=1.74 pd=12.58 ps=25.16
+xb3p b3 b2 vtx vtx sky130_fd_pr__pfet_01v8 w=135 l=0.15 nf=14 ad=9.787 as=11.19 pd=139.1 ps=158.9
+xb3n b3 b2 vss vss sky130_fd_pr__nfet_01v8 w=45 l=0.15 nf=6 ad=3.262 as=4.35 pd=46.74 ps=62.32
 
 * h-bridge
 * legs twice the first cut's, which starved the slow corners; the same sizes at every corner

@@ -95,7 +95,7 @@ The plan was checked before design against concrete cases worked through its equ
    * - S1
      - AC-coupled rectifier gates swing below VSS and above VRECT, so gate to drain reaches about 2.4 V at ff_cold.
      - serious
-     - Superseded by R18 and R22. The clamp level is now about 1.60 V and the switches and gate coupling are sized by the stress rule. The stress is met in the block bench at every corner, and in the stream at tt, ss_cold and ff_cold. The stream at ss_hot and the hot crossings still exceed 1.95 V by a few tens of mV and are listed in ``signoff/pending``.
+     - Superseded by R18 and R22. The clamp level is now about 1.60 V and the switches and gate coupling are sized by the stress rule. The clamp's wider follower raises its level when hot and NMOS followers on nbias hold each switch gate's low end, so the stress is met in the block bench at every corner and crossing and in the stream at every corner.
      - ``stream`` ``rect_stress_v``, ``rectifier`` ``rect_stress_v``
    * - S2
      - A 10 pF Miller capacitor on a 30 uA tail slews the rail at 3 mV/ns, so the rail needs over 400 ns to come up.
@@ -110,7 +110,7 @@ The plan was checked before design against concrete cases worked through its equ
    * - S4
      - With mismatch a release threshold near 1.25 V can lie above a good rail, which then never releases.
      - serious
-     - Release threshold lowered to about 1.16 V, the POR added to ``regulation``.
+     - Release threshold lowered to about 1.16 V, the POR added to ``regulation``. The crossed corners later moved the rising threshold to 1.23 V, which still releases at every seed.
      - ``regulation`` ``por_margin_v`` over 30 seeds
    * - S5
      - No bench uses the extracted sense-amplifier core, so a layout fault would pass every row.

@@ -426,6 +426,8 @@ The transmitter's buffers drive the leg gates with 10 to 90 % edges of 107 ps ri
 Open
 ----
 
+These were open after this pass. The clamp and rectifier pass below and the bench transmitter note take them up.
+
 * At ss_hot the untrimmed level is about 1.43 V, so the rectifier bench's 1.5 V crossing with the 0.68 mA sink takes 262 ns, against 55 to 60 ns before the trim was made raise-only. The level's temperature coefficient of about -1 mV/K is the cause; the trim covers it in the steady state.
 * The ss_hot stream misses the stress by 7 mV (``signoff sim signoff/biax_tier.toml stream --corner ss_hot --out build/sim/power_a/stream_ss_hot -j 1``: peak 1.660 V, stress 1.957 V, release 250.9 ns, rail 1.274 to 1.347 V, vrect minimum 1.439 V and average 1.581 V, no errors in 147 bits). Vrect sat at 1.44 to 1.48 V until 300 ns while the integrator wound up, then overshot to 1.66 V between 400 and 600 ns, where the NMOS gate to drain reached 1.957 V; after 600 ns the stress was 1.917 V. A smaller raise range or a clamp on the integrator, or a level with less temperature coefficient, should remove the overshoot; none was run. This is the fourth recorded attempt at the stress row (rectifier attempts 1, 5 and 6 and this clamp), and the row stays open at ss_hot in the stream.
 * The rectifier's drops stay near 0.2 to 0.29 V at peak rather than 0.15 V; the held stress meets 1.95 V with 9 mV to spare at ss_hot.
@@ -609,3 +611,303 @@ Offset row at ss_cold with the faster latch
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
 With the output stage and the NAND latch widened, ``offset`` at ss_cold gave offsets of +5.1 to +32.3 mV in 29 of 30 samples, a mean of +18.4 mV, and sample 9 did not flip at all within the ramp of -50 to +50 mV, so the row has no figure there (``signoff sim signoff/biax_tier.toml offset --corner tt,ss_cold,ss_hot,ff_cold --samples 30``; tt, ss_hot and ff_cold gave 4.67, 4.94 and 4.49 mV). The ramp starts with DOUT low, so a positive mean is the held 0 pulling each decision towards itself, as in the earlier hysteresis notes. Returning the NAND latch to 2 um pull-ups and 1 um stacks, with the wider output stage kept, brought every sample into the ramp (+2.4 to +43.5 mV, sigma 7.83 mV at ss_cold, ``signoff sim signoff/biax_tier.toml offset --corner ss_cold --samples 30``), but ``stream`` then gave 38 errors at ss_cold and at ss_hot (``signoff sim signoff/biax_tier.toml stream --corner ss_cold,ss_hot,tt --at clk_phase=3.0n``), because a 0 after a 1 again settled after the falling edge (2.89 ns in the private reversal probe at ss_cold). The wider latch was kept, since the stream is the receiver's function, and the offset row at ss_cold stays open. Buffering the latch nodes from the NAND latch, so that the held decision no longer loads them, was not tried.
+
+Shunt clamp level over temperature, and rectifier stress when hot
+-----------------------------------------------------------------
+
+Files named ``build/dev/clamp_tc/...`` are private decks and scripts of this pass. ``dc0.cir`` sweeps vrect from 1.3 to 2.0 V with the integrator held at 0 V (untrimmed) at -40, 27 and 85 C, with the process includes ``proc_tt.sp``, ``proc_ss.sp`` (high resistors and capacitors) and ``proc_ff.sp`` (low), and prints vrect at 50 uA, 0.5 mA, 2 mA and 5 mA of shunt current. ``dcm.sh`` runs it with the integrator at 0 V and at 1.4 V (trim full). ``rs.sh CORNER RECTIFIER TAG`` runs the rectifier bench's held stress case and held current case alone with the corner's includes. ``tsm.sh`` and ``tsk.sh`` ramp a clamp from 2.2 V through 300 ohm onto 60 pF. ``dev*.toml`` are private configurations, copies of ``signoff/biax_tier.toml`` with the clamp or rectifier cell pointed at a private file.
+
+Cause of the level's temperature coefficient
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+With the attempt 11 clamp untrimmed, the level at 0.5 mA was 1.592, 1.531 and 1.473 V at -40, 27 and 85 C at tt (1.584 to 1.468 V at ss, 1.601 to 1.480 V at ff). The follower's source rose from 0.380 to 0.473 V (+0.75 mV/K, its gate-source voltage falling in weak inversion with the body effect of a 0.4 V source), and the detector's source-gate voltage at its dead-zone threshold fell from 1.21 to 1.00 V (-1.7 mV/K). The dead-zone current moves the threshold by only a few mV, res_high_po has a tc1 of 0.05 %/K, and VREF is a fixed source through 1 kohm in every bench, so the -1 mV/K is the difference between the two device types. A scan of diode-connected devices over density and length (``scan.py``) gave -0.6 to -1.1 mV/K for nfet_01v8 and nfet_01v8_lvt and -1.2 to -2.5 mV/K for the three pfet types. A level of VREF less an NMOS gate-source voltage plus a PMOS one therefore reaches zero coefficient only near 1.75 to 1.8 V. A level of 1.6 V with no coefficient needs a detector gate voltage proportional to absolute temperature, about 0.5 V at 27 C.
+
+Clamp attempt 12: detector gate from a PTAT core (not kept)
+^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^
+
+A beta-multiplier core (NMOS ratio 8, 67 um of res_high_po, 1 uA) drove 1 uA into 524 um of res_high_po at the detector gate, and a mirror of its NMOS diode sank a 40 uA dead-zone current that also rises with temperature. In DC the level at 0.5 mA held 1.596 to 1.616 V from -40 to 85 C at tt, ss and ff (7 to 10 mV at each process), the clamp drew 21 uA at 1.55 V at tt, and with a low-threshold diode and 12 um of res_high_po bleeding the shunt gate, clamp_pm_deg was 52 to 55 deg (``signoff sim build/dev/clamp_tc/dev.toml stability --corner C``, private). Without the bleed it was 35.6 deg at ss_cold. The core and the 1.3 us time constant of its gate resistor with the 2 pF gate cap left the reservoir at the level of a start-up follower from VREF for microseconds: the ss_hot stream gave a vrect minimum of 1.324 V, an average of 1.393 V and 2 bit errors (``signoff sim build/dev/clamp_tc/devH.toml stream --corner ss_hot --out build/sim/clamp_tc/sH_ss_hot -j 1``, private). A buffered gate and a kick start either stalled or overshot the reservoir to 1.98 V on the clamp-only ramp (``tsk.sh`` with ``ck_k1.spice``). The core would also make the level depend on a beta multiplier, which the design review's R2 rules out, so it was not kept.
+
+Clamp attempt 13: follower starved by a fixed copy (not kept)
+^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^
+
+A fixed low-threshold PMOS copy of 20 to 40 times the follower's current, fed back into its source, adds n vt ln N to the gate voltage, which rises with temperature. The level's fall from -40 to 85 C went from 119 to about 100 mV in DC, but on the clamp-only ramp the copy's gate node, at tens of nA, held the copy on, the detector gate rose to 1.46 V and the reservoir sat at the 2.2 V drive for 600 ns (``tsm.sh`` with ``cm_mA.spice`` at tt).
+
+Clamp attempt 14: device types and densities (not kept)
+^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^
+
+A regular-threshold follower, a 30 um detector with a 1 um length, a higher or lower dead-zone current and a larger follower resistor gave falls of 84 to 104 mV from -40 to 85 C, but the detector left weak inversion and the knee from 50 uA to 5 mA widened from 55 to 100 to 120 mV, or the level moved by 40 mV with the fall (``gen.py`` and ``m_gen.py`` variants through ``dcm.sh``). Both logarithmic handles, the follower current and the dead-zone current, move the level by n vt ln of a ratio, which changes by only about 20 % over the range.
+
+Clamp attempt 15: wide follower, shorter detector (kept)
+^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^
+
+A 200 um follower runs at a fifth of the old current density, where its gate-source voltage is lower and falls faster with temperature. The 0.6 um detector's lower threshold takes back part of the rise, so the level sits about 30 mV higher when hot and 22 mV higher when cold. Untrimmed, the level at 0.5 mA is 1.614, 1.557 and 1.503 V at -40, 27 and 85 C at tt (1.607 to 1.499 V at ss, 1.622 to 1.509 V at ff), a fall of 108 to 113 mV against 116 to 121 mV, and the trim at full raises it by 75, 95 and 111 mV (``dcm.sh`` with ``clamp_final_m.spice``). The clamp draws 22 uA at 1.55 V at tt with the trim wound up, against 30 uA. The goal of under 30 mV from -40 to 85 C is not met; the best figure is the 7 to 10 mV of attempt 12, which could not start in time.
+
+Rectifier attempt 7: gate floors (kept)
+^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^
+
+The held stress over the hot crossings was the off NMOS's gate to drain, 1.985 V at ff_hot_1v62 and 1.975 V at tt_hot, because nbias follows the switch threshold down when hot (0.286 V at ff_hot_1v62 against 0.385 V at tt) and the coupled gate swung to -0.23 V (``rs.sh ff_hot_1v62`` with the committed rectifier). The clamp does not take part in that case, whose reservoir is held at 1.6 V. Smaller NMOS coupling caps of 9.5 and 9 um moved the worst pair to the off PMOS's source to drain, 2.007 and 1.983 V, because the NMOS drop grew. An NMOS follower from vrect onto each switch gate with its gate on nbias holds the gate above about nbias less a threshold, which tracks the switch. With 8 um followers the held stress was 1.907 V at ff_hot_1v62, 1.919 V at tt_hot and 1.881 V at ss_hot, the held current rose (1.68 against 1.58 mA at ss_hot) and the idle current stayed within 0.1 uA (``signoff sim build/dev/clamp_tc/dev.toml rectifier --corner C``, private, and ``signoff sim benches/crossed.toml rectifier --corner ff_hot_1v62 --out build/sim/clamp_tc/x_ff_hot -j 1``).
+
+Rectifier attempt 8: 11 um NMOS coupling with 16 um floors (kept)
+^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^
+
+The ff_cold stream's stress was the off PMOS's source to drain, vrect plus the NMOS drop of 0.29 V, 1.937 V at vrect 1.65 V (``signoff sim signoff/biax_tier.toml stream --corner ff_cold --out build/sim/clamp_tc/stream_ff_cold -j 1``), which left no room to raise the clamp level. With the floors holding the low end of the gate swing, 11 um NMOS coupling caps give more drive: the held stress at ff_cold fell from 1.890 to 1.859 V, with 8 um floors the hot corners rose to 1.930 V at tt_hot, and 16 um floors brought them to 1.908 V at tt_hot and 1.877 V at ss_hot, with 1.853 V at ff_cold (``rs.sh`` with ``rect_fc11.spice`` and ``rect_fc11f16.spice``).
+
+Start-up with the wide follower
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The rectifier bench's 1.5 V crossing with the 0.68 mA sink moved from 44 to 75 ns at tt and from 55 to 76 ns at ss_cold, and came down from 262 to 222 ns at ss_hot. The clamp alone on a 17 mV/ns ramp (``ramp_cmp.sh``) showed the cause: the detector gate rises behind vrect with either follower, but at 82 ns it was 0.252 V with the 200 um follower against 0.304 V before, and with the shorter detector the shunt drew 5 mA at 1.39 V against 0.09 mA. The streams' release times moved by 5 to 15 ns (table below) and stay within 300 ns. A stronger follower load would charge the gate sooner, but it also sets the trim copy's ratio and was not tried.
+
+Final figures
+~~~~~~~~~~~~~
+
+Each figure is from ``signoff sim signoff/biax_tier.toml BENCH --corner C --out build/sim/clamp_tc/final_BENCH_C -j 1`` (regulation with ``--samples 0``, the stability bench's ``stab`` folders) on the attempt 15 clamp and the attempt 8 rectifier, and the crossings from ``signoff sim benches/crossed.toml rectifier --corner C --out build/sim/clamp_tc/x_C_final -j 1``.
+
+=================================  =======  =======  =======  =======  =======  ===========  ======
+Figure                             Limit    tt       ss_cold  ss_hot   ff_cold  ff_hot_1v62  tt_hot
+=================================  =======  =======  =======  =======  =======  ===========  ======
+rectifier rect_stress_v (V)        1.95     1.896    1.803    1.877    1.853    1.876        1.908
+rectifier rect_off_ua (uA)         5        2.85     1.99     4.05     2.35     3.14         3.84
+rectifier rect_current_ma (mA)             3.249    1.875    1.584    4.957    2.064        2.969
+rectifier rect_rise_ns (ns)                75.5     76.0     222.1    19.4     125.5        131.9
+rectifier vrect_avg (V)                    1.582    1.610    1.575    1.646    1.592        1.613
+startup clamp_ramp_peak_v (V)      1.95     1.662    1.693    1.634    1.688
+stability clamp_pm_deg (deg)       45       52.2     48.6     57.0     51.3
+regulation clamp_v (V)                      1.611    1.653    1.594    1.660
+=================================  =======  =======  =======  =======  =======  ===========  ======
+
+The quiescent bench gave 195.3 uA at tt with this clamp, 8.2 uA under the 203.5 uA of the attempt 11 clamp in the same tree; the quiescent note under the sense amplifier below takes it further.
+
+The whole receiver with the same blocks (``signoff sim signoff/biax_tier.toml stream --corner C --out build/sim/clamp_tc/final_stream_C -j 1``, and ``signoff sim benches/crossed.toml stream --corner ff_hot_1v62 --out build/sim/clamp_tc/x_stream_ff_hot -j 1``), with an earlier revision of the drawn sense amplifier than the one in the final figures of the sense amplifier notes below:
+
+============  ==========  ==========  =========  ============  ============  ====  ==========  =========  =========
+Corner        Peak (V)    Stress (V)  VRECT      Rail min (V)  Rail max (V)  Bits  Bit errors  Release    VRECT
+                                      min (V)                                                  (ns)       avg (V)
+============  ==========  ==========  =========  ============  ============  ====  ==========  =========  =========
+tt            1.631       1.898       1.518      1.274         1.333         165   0           177.3      1.589
+ss_cold       1.635       1.832       1.571      1.287         1.336         150   0           238.6      1.610
+ss_hot        1.652       1.891       1.464      1.269         1.346         142   0           267.6      1.584
+ff_cold       1.686       1.929       1.579      1.282         1.339         179   0           122.1      1.645
+ff_hot_1v62   1.670       1.907       1.493      1.276         1.348         166   0           172.4      1.591
+============  ==========  ==========  =========  ============  ============  ====  ==========  =========  =========
+
+Before this pass the ss_hot stream gave 1.956 V of stress and a vrect minimum of 1.438 V, and ff_hot_1v62 2.009 V. With the attempt 11 clamp and the attempt 7 rectifier, ss_hot gave 1.902 V and 1.438 V and ff_cold 1.937 V (``build/sim/clamp_tc/stream_ss_hot`` and ``stream_ff_cold``), so the rectifier met the stress and the clamp's higher hot level met the minimum.
+
+Bench transmitter edges
+-----------------------
+
+Runs named ``build/dev/tx_edges/...`` are private. ``tx_edges.toml`` is a copy of the project configuration with four private benches added and nothing else changed: ``edges`` (the scratch deck ``edges.sp``), ``rectifier_new`` (a copy of the rectifier bench that includes the private transmitter ``build/dev/tx_edges/tx_link.spice``), ``stream_new`` (a copy of the stream bench and of its coil receiver include, the same change) and ``probe`` (the scratch deck with a waveform dump). The committed rectifier and stream benches in the same configuration give the present transmitter's figures. ``try.sh NAME SPEC CORNER...`` writes a transmitter copy with the given buffer widths (``gen.py``) and runs the scratch deck on it through a generated configuration under ``build/dev/tx_edges/var/``.
+
+Scratch deck
+~~~~~~~~~~~~
+
+The deck drives the transmitter as the stream does, with the stream's PRBS-7 carrier through 50 ohm and vtx at the corner's vdd, into the rectifier bench's receive coil load and the rectifier with the reservoir held at the corner's vrect. It prints each edge once, taken after 50 ns, and the vtx current averaged over 52 to 60 ns.
+
+The first version printed no leg edges at all, and then negative ones, because the legs carry the tank current and drift through 20 and 80 % of the supply between edges (a waveform dump of ``probe``, ``signoff sim build/dev/tx_edges/tx_edges.toml probe --corner ss_hot --samples 0 --out build/sim/tx_edges/probe0_ss_hot -j 1``). At ss_hot the leg sits near 0.3 V and 1.3 V between edges, not at the rails. Each leg edge is now timed from the moment its gate leaves the rail (10 % of the supply), which finds the switching edge and not the drift.
+
+Known case
+~~~~~~~~~~
+
+The present sizes give leg-gate edges of 72.0 ps rising and 88.7 ps falling at ss_hot from 20 to 80 % (58.3 and 69.0 ps at tt), not 107 and 124 ps (``build/dev/tx_edges/try.sh present ... ss_hot``, the same as ``signoff sim build/dev/tx_edges/tx_edges.toml edges --corner ss_hot --samples 0 --out build/sim/tx_edges/base2_ss_hot -j 1``). From 10 to 90 % the deck gives 105.5 and 123.2 ps at ss_hot and 84.6 and 95.8 ps at tt, which are the earlier figures. The earlier deck (``build/dev/power_a/edges.cir``) measured 10 to 90 %, as its note in ``build/notes/power_a.rst`` says, while the note "Slow corners starved by the bench's bridge" and the pending row bench_driver_edges give the figures without the thresholds. The deck reproduces the earlier figures, and this note reports both measures.
+
+Fan-out four does not reach 50 ps at ss_hot
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The present chain is already tapered at a fan-out of about four, counting the PMOS and NMOS gate widths of each stage's load (leg a 6.1, 24.4 and 96 um against 380 um of leg gate, fan-outs 4.0, 3.9 and 4.0). Its slow falling edge comes from the PMOS to NMOS ratio of 3.7, which leaves the NMOS weak. The same taper at a ratio of 3 (attempt ``f4``: leg a 4.5/1.5, 18/6 and 72/24 um, leg b 2.25/0.75 um ahead of the same three) gives 73.2 ps rising and 79.9 ps falling at ss_hot from 20 to 80 %, 106 and 111 ps from 10 to 90 %. A fan-out of four at the last stage cannot give 50 ps at ss_hot, because the edge is set by that stage's fan-out and a fan-out of four gives about 75 ps into these legs at ss and 85 C.
+
+Attempts with a smaller last-stage fan-out
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+With PMOS to NMOS at 3 in every buffer and the first two stages of each chain at a fan-out of about four, the last stage was swept at ss_hot (``build/dev/tx_edges/try.sh NAME SPEC ss_hot``, widths in ``build/dev/tx_edges/var/NAME.spec``). Edges are leg a's gate, rising and falling, 20 to 80 % and then 10 to 90 %.
+
+=======  ================  ==========  ================  ================
+attempt  last stage (um)   fan-out     20 to 80 % (ps)   10 to 90 % (ps)
+=======  ================  ==========  ================  ================
+s6       105/35            2.7         56.8, 61.2        83.7, 86.3
+s5       120/40            2.4         52.4, 55.8        77.7, 79.3
+s7       135/45            2.1         48.0, 50.7        71.6, 72.9
+s1       144/48            2.0         43.7, 45.9        65.6, 66.7
+s3       192/64            1.5         40.1, 40.9        61.2, 60.6
+s2       192/64            1.5         37.2, 37.4        57.3, 56.2
+s4       240/80            1.2         32.5, 32.3        51.5, 49.6
+=======  ================  ==========  ================  ================
+
+The second stage drives the last at a fan-out of about 4, except in s1, s2 and s4, where it drives it at 3 (second stages of 64, 84 and 106 um). Attempt s7 (leg a 9/3, 36/12 and 135/45 um, leg b 4.5/1.5 um ahead of the same three) is kept, giving about 50 ps from 20 to 80 % at a last-stage fan-out of 2.1. Reaching 50 ps from 10 to 90 % needs a last stage of 320 um, fan-out 1.2, almost as wide as the legs, which was not kept.
+
+Edges of the kept chain at the four corners
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+``signoff sim build/dev/tx_edges/tx_edges.toml edges --corner tt,ss_cold,ss_hot,ff_cold --samples 0 --out build/sim/tx_edges/final_edges -j 1``, and the present sizes through ``build/dev/tx_edges/var/present.toml`` into ``build/sim/tx_edges/final_present_edges``, with the rectifier that has the gate floors of rectifier attempt 7. Gate edges are rising and falling of a3 and then b3 from 20 to 80 %, leg edges rising and falling of lega and then legb, the delay is from data to a3 at half the supply, and the current is the mean vtx current over 52 to 60 ns.
+
+==========  ============================  ============================  ============================  ==========  ==========
+corner      gates 20 to 80 % (ps)         gates 10 to 90 % (ps)         legs 20 to 80 % (ps)          delay (ps)  vtx (mA)
+==========  ============================  ============================  ============================  ==========  ==========
+tt          38.0, 37.7 and 38.2, 37.3     57.4, 56.2 and 60.7, 55.6     16.0, 14.2 and 16.0, 15.6     154.9       19.9
+ss_cold     45.6, 40.6 and 44.3, 39.3     67.1, 60.9 and 70.6, 57.1     28.3, 29.0 and 20.6, 20.5     195.5       15.9
+ss_hot      48.0, 50.9 and 47.2, 47.1     71.5, 72.8 and 75.7, 71.9     27.7, 23.7 and 22.9, 21.3     207.5       15.7
+ff_cold     29.7, 27.5 and 30.4, 27.6     45.7, 39.5 and 47.7, 38.8     11.7, 10.6 and 12.2, 11.3     115.8       23.0
+==========  ============================  ============================  ============================  ==========  ==========
+
+The present sizes in the same runs give gate edges of 71.8, 88.6 and 73.6, 83.5 ps at ss_hot (58.3, 69.0 and 59.1, 66.5 ps at tt, 69.8, 72.9 and 71.5, 65.9 ps at ss_cold, 47.5, 47.8 and 47.7, 47.5 ps at ff_cold), a delay of 258.2 ps at ss_hot and 190.8 ps at tt, and 14.8 mA at ss_hot and 19.1 mA at tt.
+The kept chain draws 0.6 to 0.9 mA more from vtx and reaches the leg gates 36 to 51 ps earlier, which moves the carrier by that much against the benches' fixed clock phase.
+
+Rectifier bench with the kept chain
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+``signoff sim build/dev/tx_edges/tx_edges.toml rectifier --corner C --samples 0 --out build/sim/tx_edges/rectifier_C -j 1`` and the same for ``rectifier_new``, run together at each corner with the same clamp and rectifier files, give the delivered current 0.4 to 5 % higher, the same stress and the same rise time within 2 ns.
+
+=========  ==================  ==================  ==================
+corner     current (mA)        stress (V)          1.5 V at (ns)
+=========  ==================  ==================  ==================
+tt         3.189 to 3.220      1.9152 to 1.9153    43.98 to 43.93
+ss_hot     1.584 to 1.655      1.9414 to 1.9414    262.1 to 261.5
+ss_cold    1.871 to 1.958      1.8212 to 1.8216    55.09 to 53.48
+ff_cold    4.905 to 4.925      1.8882 to 1.8883    19.34 to 19.30
+=========  ==================  ==================  ==================
+
+After the gate floors of rectifier attempt 7 were added the tt and ss_hot pairs were run again (``--out build/sim/tx_edges/rectifier_tt_2`` and so on). The present transmitter gives 3.261 mA, 1.9103 V and 43.99 ns at tt and 1.682 mA, 1.8811 V and 262.09 ns at ss_hot, and the kept chain 3.296 mA, 1.9099 V and 43.93 ns at tt and 1.756 mA, 1.8807 V and 261.53 ns at ss_hot.
+
+Stream with the kept chain
+~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+``signoff sim build/dev/tx_edges/tx_edges.toml stream --corner C --samples 0 --out build/sim/tx_edges/stream_C -j 1`` and the same for ``stream_new``, run in pairs with the same netlists (the rectifier before the gate floors), decode every bit at every corner with either transmitter. The figures are present against kept.
+
+=========  ================  ================  ================  ================  ==========
+corner     stress (V)        vrect min (V)     release (ns)      rail (V)          bits
+=========  ================  ================  ================  ================  ==========
+tt         1.9275, 1.9286    1.4948, 1.4950    167.2, 167.0      1.277 to 1.335    167, 168
+ss_cold    1.8332, 1.8355    1.5511, 1.5511    228.7, 227.3      1.282 to 1.333    152, 152
+ss_hot     1.9559, 1.9567    1.4383, 1.4388    252.4, 251.3      1.272 to 1.347    146, 146
+ff_cold    1.9342, 1.9342    1.5603, 1.5604    117.3, 117.2      1.281 to 1.332    180, 180
+=========  ================  ================  ================  ================  ==========
+
+The rail column is the kept chain's. At ss_hot both transmitters miss the stream's stress row (1.95 V) and vrect minimum row (1.45 V) by about the same amount, so the faster edges neither cause nor cure those misses.
+
+Receive tuning swept again for the reworked rectifier
+-----------------------------------------------------
+
+Runs named ``build/dev/tune/...`` are private. ``tune.toml`` is a copy of the project configuration in which the rectifier and stream benches point at private copies and nothing else is changed. ``rectifier.sp`` is the committed rectifier bench with the side of the receive load's two tuning halves made the parameter ``tune_side`` (default 14.14). ``stream.sp`` and ``coil_receiver.inc`` are the committed stream bench and its include, reading ``biax_rx.spice``, a copy of the receiver with ``xtune_p`` and ``xtune_n`` at ``tune_side``. The runs used the rectifier with its gate floors and the clamp with its wide follower (the copies the runs took are in each run's ``netlists`` folder), the transmitter with the earlier buffers (see the section on the transmitter below) and, in the streams, an earlier revision of the drawn core. ``build/dev/tune/table.sh RUN...`` lists the printed figures of each point.
+
+Area of the earlier figures
+~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The note on the idle current through the coil hold divider gives 350, 400 and 450 um^2 "a half" and then 14.14 um square, which is 200 um^2. The earlier figures agree with the chosen side only as the area of both halves together, 400 um^2 being two halves of 14.14 um, so the earlier sweep covered sides of 13.2 to 15.0 um. The same note's command names tt and ss_cold while its text says ss_hot and ss_cold. The private configuration of that sweep (``build/dev/a2.toml``) is no longer in the tree, so neither could be checked against the run. A half of side s is 2 fF/um^2 times (s + 0.15 um)^2 at tt, about 408 fF at 14.14 um, and 2.23 fF/um^2 times (s + 0.245 um)^2 at the slow corners, which use the high capacitance model, about 461 fF.
+
+Sweep at the slow corners
+~~~~~~~~~~~~~~~~~~~~~~~~~
+
+``signoff sim build/dev/tune/tune.toml rectifier --corner C --at tune_side=S --out build/sim/tune/RUN -j 1`` at ss_hot and ss_cold, in three runs for each corner: S of 12 to 17 um with 14.14 (RUN ``sweep_C``), 8 to 11 um (``down_C``) and 11.5, 12.25, 12.5 and 12.75 um (``fine_C``). Each corner has three columns, rect_current_ma with the reservoir held at 1.6 V, rect_rise_ns and rect_stress_v, and the last column gives the held current against today's side at ss_hot and ss_cold.
+
+=========  ===========  ===========  ===========  ==========  ============  ============  ===========  ========================
+Side (um)  Area (um^2)  ss_hot (mA)  ss_hot (ns)  ss_hot (V)  ss_cold (mA)  ss_cold (ns)  ss_cold (V)  Current against 14.14 um
+=========  ===========  ===========  ===========  ==========  ============  ============  ===========  ========================
+8          64           1.122        254          1.788       1.472         93            1.733        -29.2 %, -21.5 %
+9          81           1.375        238          1.812       1.715         84            1.746        -13.2 %, -8.5 %
+10         100          1.575        230          1.832       1.901         77            1.756        -0.6 %, +1.4 %
+11         121          1.707        222          1.848       2.024         76            1.770        +7.8 %, +7.9 %
+11.5       132          1.743        221          1.855       2.056         76            1.779        +10.0 %, +9.6 %
+12         144          1.762        221          1.861       2.067         76            1.786        +11.2 %, +10.2 %
+12.25      150          1.764        221          1.863       2.065         76            1.788        +11.4 %, +10.1 %
+12.5       156          1.759        221          1.865       2.060         76            1.791        +11.0 %, +9.8 %
+12.75      163          1.748        221          1.867       2.048         76            1.794        +10.3 %, +9.2 %
+13         169          1.731        222          1.870       2.030         76            1.794        +9.3 %, +8.3 %
+14         196          1.609        222          1.877       1.900         76            1.802        +1.6 %, +1.3 %
+14.14      200          1.584        222          1.877       1.875         76            1.803        +0.0 %, +0.0 %
+15         225          1.387        230          1.881       1.676         77            1.804        -12.4 %, -10.6 %
+16         256          1.061        246          1.880       1.345         84            1.799        -33.0 %, -28.3 %
+17         289          0.625        270          1.871       0.899         92            1.790        -60.5 %, -52.0 %
+=========  ===========  ===========  ===========  ==========  ============  ============  ===========  ========================
+
+The held current peaks between 12 and 12.25 um at both slow corners, with less than 0.2 % between the two, and falls off steeply above 14 um. Today's 14.14 um lies on that falling side, 10 % below the peak at ss_hot and 9 % below at ss_cold. The reworked rectifier's wider switches and larger coupling caps add capacitance across the coil, so the tank needs less of its own. The stress falls with the tuning, by 16 mV at ss_hot and 17 mV at ss_cold from 14.14 to 12 um. The rise at ss_hot stays at 221 to 222 ns from 11 to 14.14 um while the held current moves by 11 %, so at ss_hot it is not set by the link. The clamp's untrimmed level at 85 C, which the pending rows give as about 1.44 V, holding the reservoir below 1.5 V until the trim has raised it, would explain it, but that was not checked in a waveform. At ss_cold the rise is 76 ns at every side from 11 to 14.14 um.
+
+The side chosen is 12 um (144 um^2 a half). It gives the same current as 12.25 um to within 0.1 % at both slow corners and the lower stress.
+
+Typical and fast corners
+~~~~~~~~~~~~~~~~~~~~~~~~
+
+``signoff sim build/dev/tune/tune.toml rectifier --corner C --at tune_side=12,14.14 --out build/sim/tune/check_C -j 1`` at tt and ff_cold.
+
+=======  =========  ============  =========  ==========  =========
+Corner   Side (um)  Current (mA)  Rise (ns)  Stress (V)  Idle (uA)
+=======  =========  ============  =========  ==========  =========
+tt       12         3.419         75.4       1.877       2.85
+tt       14.14      3.249         75.5       1.896       2.85
+ff_cold  12         5.206         22.4       1.832       2.35
+ff_cold  14.14      4.957         19.4       1.853       2.35
+=======  =========  ============  =========  ==========  =========
+
+At 12 um the held current is 5 % higher at both corners and the stress about 20 mV lower. The rise at ff_cold is 3 ns longer at 12 um, the only figure that gets worse, and it stays far inside the 100 ns of the start-up. A likely cause is that the switches' junction capacitance is larger at the low reservoir of the start-up, so less tuning suits the start less well at the fast corner, but the waveform was not looked at. The idle current does not depend on the tuning.
+
+Transmitter changed during the work
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The transmitter's faster buffers were put into benches/tx_link.spice while this sweep ran. The first tt and ff_cold checks had started against them and were stopped unfinished. The private decks then included ``build/dev/tune/tx_link_committed.spice``, the transmitter with the earlier buffers, and every figure in this note is from that transmitter. The sweeps and the two ss_hot streams had finished before the change, and their run decks hold the earlier buffer sizes.
+
+Whole receiver at ss_hot
+~~~~~~~~~~~~~~~~~~~~~~~~
+
+``signoff sim build/dev/tune/tune.toml stream --corner ss_hot --at tune_side=S --out build/sim/tune/stream_ss_hot_S -j 1`` with S of 12 and 14.14, the receiver copy with both tuning halves at S, an earlier revision of the drawn core and the transmitter with the earlier buffers.
+
+=========  =========  ==========  =========  ========  ========  ==========  ==========
+Side (um)  Peak (V)   Stress (V)  Vrect min  Rail min  Rail max  Release     Bit errors
+=========  =========  ==========  =========  ========  ========  ==========  ==========
+12         1.650      1.891       1.467      1.270     1.346     266.1 ns    0 of 143
+14.14      1.652      1.891       1.464      1.269     1.346     267.6 ns    0 of 142
+=========  =========  ==========  =========  ========  ========  ==========  ==========
+
+The two runs differ by no more than 3 mV and 1.5 ns. The reservoir reaches 1.4 V at 148 and 149 ns and 1.5 V at 229 and 230 ns (read from each run's stream.dat), so in the stream at ss_hot the clamp and its trim set the reservoir once the link delivers more than the sink, and the 11 % of held current that 12 um adds goes into the shunt. It crosses 1.45 V at 168 ns with 12 um and at 192 ns with 14.14 um.
+
+Whole receiver at the other locked corners
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+``signoff sim build/dev/tune/tune.toml stream --corner tt,ss_cold,ff_cold --at tune_side=S --out build/sim/tune/stream_more_S -j 1`` with S of 12 and 14.14, the same receiver copy, the private copy of the committed transmitter.
+
+=======  =========  =========  ==========  =========  ========  ========  ==========  ==========
+Corner   Side (um)  Peak (V)   Stress (V)  Vrect min  Rail min  Rail max  Release     Bit errors
+=======  =========  =========  ==========  =========  ========  ========  ==========  ==========
+tt       12         1.628      1.884       1.520      1.274     1.357     179.1 ns    0 of 164
+tt       14.14      1.630      1.898       1.518      1.273     1.357     179.7 ns    0 of 164
+ss_cold  12         1.636      1.823       1.571      1.287     1.356     239.0 ns    0 of 150
+ss_cold  14.14      1.635      1.832       1.571      1.286     1.356     240.0 ns    0 of 149
+ff_cold  12         1.686      1.897       1.582      1.281     1.369     121.8 ns    0 of 179
+ff_cold  14.14      1.686      1.929       1.579      1.282     1.369     122.2 ns    0 of 179
+=======  =========  =========  ==========  =========  ========  ========  ==========  ==========
+
+The stream's stress falls with 12 um at every corner, by 32 mV at ff_cold, where it is highest, and the other figures move by 3 mV or less. The reservoir crosses 1.5 V at the same time within 1 ns at each corner (69, 60 and 15 ns).
+
+Hot crossings
+~~~~~~~~~~~~~
+
+``signoff sim build/dev/tune/crossed.toml rectifier --corner C --at tune_side=12,14.14 --out build/sim/tune/cross_C -j 1`` at ff_hot_1v62 and tt_hot, where ``crossed.toml`` is a private copy of benches/crossed.toml with the rectifier bench pointed at the private deck.
+
+===========  =========  ============  =========  ==========  =========
+Corner       Side (um)  Current (mA)  Rise (ns)  Stress (V)  Idle (uA)
+===========  =========  ============  =========  ==========  =========
+ff_hot_1v62  12         2.157         125.0      1.856       3.14
+ff_hot_1v62  14.14      2.064         125.5      1.876       3.14
+tt_hot       12         3.117         124.4      1.889       3.84
+tt_hot       14.14      2.969         131.9      1.908       3.84
+===========  =========  ============  =========  ==========  =========
+
+The hot crossings follow the locked corners, 5 % more held current and 20 mV less stress at 12 um. With the present clamp and rectifier both sides stay under 1.95 V in this bench, against the 1.985 and 1.975 V that the pending row for the hot crossings gives from an earlier clamp. The streams at the crossings were not run.
+
+Choice
+~~~~~~
+
+Both tuning halves go to 12 um square (144 um^2 each), in spice/biax_rx.spice (``xtune_p``, ``xtune_n``) and in the rectifier bench's receive load (``xtunea``, ``xtuneb``). The held current rises by 11.2 % at ss_hot and 10.2 % at ss_cold, and by 5 % at tt, ff_cold and the hot crossings. The stress falls at every corner tried. Only the start-up at ff_cold is slower, 22.4 ns against 19.4 ns. In the whole receiver the reservoir is held by the clamp at every locked corner with either side, so the gain shows there as up to 32 mV less switch stress and not as a faster or higher reservoir.
+
+Sense amplifier at the slow corners, second pass
+------------------------------------------------
+
+Late precharge at the slow corners
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+A private deck that ramps the input of the offset bench from -50 to +50 mV and back over 2 us without mismatch (``signoff sim build/dev/lead/lead.toml hyst --corner tt,ss_cold,ss_hot,ff_cold --samples 0``) put the flip points of the extracted core at +18.8 and -19.2 mV at ss_cold and +7.6 and -8.4 mV at ss_hot, against +0.4 and -1.1 mV at tt. Its waveforms at ss_cold showed the cause, which the earlier notes had put on the NAND latch. The internal clock fell about 1 ns after CLK, because the first inverter of the clock buffer pulls up through a 2 um standard PMOS that a 1.22 V rail at -40 C barely turns on, so the precharge had about 1 ns and the losing latch node began the next sample 0.28 V under the winning one. At ss_hot the precharge devices left the two latch nodes 34 mV apart for the same reason. The first inverter now pulls up through a 2 um low-threshold PMOS and pulls down through 3 um, and the four precharge devices are 2 um wide. The same deck then gave flip points within ±1.7 mV at every corner (``hyst`` into ``build/sim/lead_hy3``). A first revision with a 4 um first-stage pull-up, a 4 um second-stage pull-down and a latch equalizer drawn beside the hold switches removed the memory too, but the equalizer's stubs added 5 fF to each latch node, and the decision after a reversal came 290 ps later at ss_cold in the private reversal probe, so the smaller set of changes above was kept.
+
+With the faster precharge the reversal probe (``signoff sim build/dev/lead/lead.toml fall --corner ss_cold,tt,ss_hot``) gave DOUT 2.40, 1.47 and 2.13 ns after CLK at ss_cold, tt and ss_hot, against 2.52, 1.47 and 2.18 ns before, since the latch no longer starts against the new decision. ``offset`` gave sigmas of 3.74, 3.67, 4.00 and 3.55 mV over 30 samples at tt, ss_cold, ss_hot and ff_cold, every sample flipping within the ramp (``signoff sim signoff/biax_tier.toml offset --corner tt,ss_cold,ss_hot,ff_cold --samples 30``), and ``stream`` had no error at any corner at a CLK phase of 3.0 ns (``signoff sim signoff/biax_tier.toml stream --corner tt,ss_cold,ss_hot,ff_cold``).
+
+Quiescent current with the memory removed
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+With the faster precharge the quiescent current at tt rose from 177.2 to 203.5 uA against the 180 uA limit (``signoff sim signoff/biax_tier.toml quiescent --corner tt``). A private copy of the bench with a 0 V source in each block's supply (``build/dev/lead/qsplit``) split it into 4.4 uA for the rectifier, 30.2 uA for the clamp, 9.1 uA for the bias, 38.7 uA for the regulator itself, 10.1 uA for the reset, 2.2 uA for the logic and 108.8 uA for the sense amplifier. The hysteresis deck with its inputs held still (``build/dev/lead/saiq``) drew 79.5 uA in the core with 20 mV across the inputs, 84.5 uA with 2 mV, 92.3 uA with none and 110.8 uA with -0.2 mV, the core's own offset, because a decision near the threshold keeps the latch and the NAND latch conducting while it resolves. With no carrier the core's kickback leaves the inputs within about 0.1 mV of the threshold, on the side opposite to the last decision, so in the quiescent bench DOUT toggled on every sample and each decision started near the threshold. The 177.2 uA of the earlier core was read while the late precharge made it hold its last decision.
+
+Three changes were tried on the core first. The NAND latch's pull-ups at 2 um instead of 3 um gave 194.0 uA in a private copy of the bench on the extracted netlist, but DOUT fell 150 ps later at ss_cold and ss_hot in the reversal probe, where the stream has about 60 ps to spare, so they stay at 3 um. Track order without the ground shields beside the drain and latch tracks (a private copy of the layout script, ``build/layout_try``) cut the latch wiring only from 19.3 to 16.7 fF and made the two latch nodes differ by 0.5 fF. A second-stage clock pull-up of 4 um instead of 6 um made DOUT 210 ps later at ss_cold. The clamp's wider follower (attempt 15 above) brought the bench to 195.3 uA. The regulator's tail then went from 7 um to 5, 4 and 3 um in private copies (``build/dev/lead/L5.toml`` and so on), which gave 185.3, 180.9 and 175.2 uA. The 3 um tail is kept. Its loop margin rose to 83.8 to 87.7 deg, the rail droop after a 100 mV reservoir step grew from 35.2 to 43.4 mV at ss_hot, and the sequence bench released 6 ns later at ss_hot (292.5 ns, of which the clamp's slower start-up took 20 ns).

@@ -291,7 +291,7 @@ def transistors(canvas):
             (3.0, pair, False),
             (tail[1], mirrored(tail[0], SWAP), False), (latch_n[1], mirrored(latch_n[0], SWAP), False),
             (set_n[1], mirrored(set_n[0], SWAP), False)]
-    clock_n = [(2.0, ["clock_b", ("clk", 0.15), "vss"], False), (2.0, ["vss", ("clock_b", 0.15), "clock"], False)]
+    clock_n = [(3.0, ["clock_b", ("clk", 0.15), "vss"], False), (2.0, ["vss", ("clock_b", 0.15), "clock"], False)]
     out_n = [(2.0, ["dout_b", ("decision", 0.15), None, ("rail_ok", 0.15), "vss", ("dout_b", 0.15), "dout"],
               False)]
     place(nmos, (clock_n, core, out_n))
@@ -299,14 +299,14 @@ def transistors(canvas):
     # pmos row
     set_p = [["decision", ("latch_n", 0.35), "vrail", ("decision_b", 0.35), "decision"], 3.0]
     latch_p = [["vrail", ("latch_p", 0.35), "latch_n"], 3.0]
-    precharge = [["latch_n", ("clock", 0.35), "vrail", ("clock", 0.35), "drain_p"], 1.4]
+    precharge = [["latch_n", ("clock", 0.35), "vrail", ("clock", 0.35), "drain_p"], 2.0]
     clock_b = [["clock", ("clock_b", 0.35), "vrail"], 3.0]
     hold = ["hold_p", ("rail_ok", 0.35), "vref", ("rail_ok", 0.35), "hold_n"]
     core = [(set_p[1], set_p[0], True), (latch_p[1], latch_p[0], True), (precharge[1], precharge[0], True),
             (clock_b[1], clock_b[0], True), (1.0, hold, True),
             (clock_b[1], mirrored(clock_b[0], SWAP), True), (precharge[1], mirrored(precharge[0], SWAP), True),
             (latch_p[1], mirrored(latch_p[0], SWAP), True), (set_p[1], mirrored(set_p[0], SWAP), True)]
-    clock_p = [(2.0, ["clock_b", ("clk", 0.15), "vrail"], False)]
+    clock_p = [(2.0, ["clock_b", ("clk", 0.35), "vrail"], True)]
     out_p = [(2.0, ["dout_b", ("decision", 0.15), "vrail", ("rail_ok", 0.15), "dout_b"], False),
              (3.0, ["vrail", ("dout_b", 0.15), "dout"], False)]
     place(pmos, (clock_p, core, out_p))

@@ -1,16 +1,19 @@
 .subckt clamp vrect vref vss sense
 
 * level reference
-* the follower's and the detector's thresholds move together over process, so mainly
-* temperature moves the untrimmed level, which is set near 1.6 V at -40 C
+* the follower's and the detector's thresholds move together over process, but the pmos
+* detector's falls about twice as fast with temperature as the nmos follower's, so the
+* untrimmed level falls by about 110 mV from 1.61 V at -40 C to 1.50 V at 85 C
+* the follower is wide so that it runs deep in weak inversion, where its gate-source voltage
+* falls faster with temperature
 xload follower follower sense sense sky130_fd_pr__pfet_01v8_lvt w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xfollower follower vref gate vss sky130_fd_pr__nfet_01v8_lvt w=40 l=0.5 nf=4 ad=5.8 as=6.96 pd=43.6 ps=52.32
+xfollower follower vref gate vss sky130_fd_pr__nfet_01v8_lvt w=200 l=0.5 nf=20 ad=29 as=31.9 pd=205.8 ps=226.38
 xrfollower gate vss vss sky130_fd_pr__res_high_po w=0.35 l=250
 xcgate gate vss sky130_fd_pr__cap_mim_m3_1 w=32 l=32
 
 * detector
 * in weak inversion, so the shunt goes from 50 uA to 5 mA within about 100 mV of vrect
-xdetector drive gate sense sense sky130_fd_pr__pfet_01v8 w=100 l=0.7 nf=10 ad=13.05 as=14.5 pd=126.1 ps=145
+xdetector drive gate sense sense sky130_fd_pr__pfet_01v8 w=100 l=0.6 nf=10 ad=13.05 as=14.5 pd=126.1 ps=145
 * xdead takes the detector current below the level, so the shunt carries nothing there
 xdead drive vss vss sky130_fd_pr__res_high_po w=1 l=25
 xdiode drive drive vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58

@@ -8,7 +8,9 @@ xm22 gate vref gate_low vss sky130_fd_pr__nfet_01v8_lvt w=24 l=0.5 nf=4 ad=3.48 
 * the cascodes are low threshold so that, with their gates on vref, the input pair keeps about 0.1 V across it
 xm3 mirror mirror vrect vrect sky130_fd_pr__pfet_01v8_lvt w=16 l=1 nf=2 ad=2.32 as=4.64 pd=18.58 ps=37.16
 xm4 gate mirror vrect vrect sky130_fd_pr__pfet_01v8_lvt w=16 l=1 nf=2 ad=2.32 as=4.64 pd=18.58 ps=37.16
-xm5 tail nbias vss vss sky130_fd_pr__nfet_01v8 w=7 l=1 ad=2.03 as=2.03 pd=14.58 ps=14.58
+* a 3 um tail, about 12 uA, because the drawn sense amplifier takes most of the quiescent budget
+* xc2 shrinks with it to keep the crossover, without which the rail rose to 1.374 v after release at ss_hot
+xm5 tail nbias vss vss sky130_fd_pr__nfet_01v8 w=3 l=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
 
 * start-up boost of the tail
 xm6 tail boost vss vss sky130_fd_pr__nfet_01v8 w=6 l=0.5 ad=1.74 as=1.74 pd=12.58 ps=12.58
@@ -40,7 +42,7 @@ xc1 reference vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 xm18 vrail gate vrect vrect sky130_fd_pr__pfet_01v8_lvt w=10 l=0.35 m=10 ad=2.9 as=2.9 pd=20.58 ps=20.58
 
 * compensation and gate tie
-xc2 gate_low vrail sky130_fd_pr__cap_mim_m3_1 w=70 l=70
+xc2 gate_low vrail sky130_fd_pr__cap_mim_m3_1 w=56 l=56
 * the compensation current enters at the cascode source rather than the pass gate, so the gate carries no charge from the rail and follows vrect through xc3
 xc3 vrect gate sky130_fd_pr__cap_mim_m3_1 w=50 l=50
 

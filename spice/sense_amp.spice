@@ -23,10 +23,11 @@ xc_load_p inp vss sky130_fd_pr__cap_mim_m3_1 w=7.6 l=7.6
 xc_load_n inn vss sky130_fd_pr__cap_mim_m3_1 w=7.6 l=7.6
 
 * clock buffer
-* the second stage pulls up through a low-threshold pmos to keep the tail edge fast at ss_cold
-* both stages are sized for the drawn clock net, about 190 ps from clk to the tail at tt when drawn
-xm_clock_a_n clock_b clk vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xm_clock_a_p clock_b clk vrail vrail sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* both stages pull up through low-threshold pmos: a standard first stage left the precharge about 1 ns late
+* from a 1.22 v rail at ss_cold, and the latch then began each decision leaning towards the last one
+* both stages are sized for the drawn clock net, about 160 ps from clk to the tail at tt when drawn
+xm_clock_a_n clock_b clk vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xm_clock_a_p clock_b clk vrail vrail sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xm_clock_b_n clock clock_b vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xm_clock_b_p clock clock_b vrail vrail sky130_fd_pr__pfet_01v8_lvt w=6 l=0.35 nf=2 ad=6.54 as=6.54 pd=16.36 ps=16.36
 
@@ -46,11 +47,11 @@ xm_latch_p_p latch_p latch_n vrail vrail sky130_fd_pr__pfet_01v8_lvt w=3 l=0.35 
 
 * precharge
 * low-threshold devices, because a standard pmos leaves the drains short of a 1.22 v rail at -40 c
-* 1.4 um wide so that the drawn latch and drain nodes recover within the low half of the clock
-xm_precharge_latch_n latch_n clock vrail vrail sky130_fd_pr__pfet_01v8_lvt w=1.4 l=0.35 ad=0.41 as=0.41 pd=3.38 ps=3.38
-xm_precharge_latch_p latch_p clock vrail vrail sky130_fd_pr__pfet_01v8_lvt w=1.4 l=0.35 ad=0.41 as=0.41 pd=3.38 ps=3.38
-xm_precharge_drain_p drain_p clock vrail vrail sky130_fd_pr__pfet_01v8_lvt w=1.4 l=0.35 ad=0.41 as=0.41 pd=3.38 ps=3.38
-xm_precharge_drain_n drain_n clock vrail vrail sky130_fd_pr__pfet_01v8_lvt w=1.4 l=0.35 ad=0.41 as=0.41 pd=3.38 ps=3.38
+* 2 um wide so that the drawn latch nodes come within a few mv of each other by the next edge at ss_hot
+xm_precharge_latch_n latch_n clock vrail vrail sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xm_precharge_latch_p latch_p clock vrail vrail sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xm_precharge_drain_p drain_p clock vrail vrail sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xm_precharge_drain_n drain_n clock vrail vrail sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * nand sr latch
 * the latch outputs drive the bottom of each stack, so their load does not depend on the held state

@@ -19,41 +19,41 @@ biax-tier is a receiver hard macro in SKY130 (1.8 V devices) for the upper tier 
 
 ## Results
 
-Each figure below names the run that made it. The receiver's figures are from the schematics of the power blocks, the injector and the logic (transistors with junction areas and estimated wire loads) and from the netlist of the drawn sense-amplifier core that signoff extracts from `build/layout/sense_amp.gds` in the same run. The lock's corners are tt (driver 1.80 V, 27 C), ss_cold and ss_hot (1.62 V, -40 and 85 C, resistors and capacitors high) and ff_cold (1.98 V, -40 C, low). The stream's CLK phase is 3.0 ns after each bit boundary, inside the error-free window of every corner (see below).
+Each figure below names the run that made it. The receiver's figures are from the schematics of the power blocks, the injector and the logic (transistors with junction areas and estimated wire loads) and from the netlist of the drawn sense-amplifier core that signoff extracts from `build/layout/sense_amp.gds` in the same run. The lock's corners are tt (driver 1.80 V, 27 C), ss_cold and ss_hot (1.62 V, -40 and 85 C, resistors and capacitors high) and ff_cold (1.98 V, -40 C, low). The stream's CLK phase is 2.9 ns after each bit boundary, the middle of the slow corners' error-free window (see below).
 
-Whole receiver over the coil, from `signoff sim signoff/biax_tier.toml stream --corner tt,ss_cold,ss_hot,ff_cold --at clk_phase=2.9n,3.0n` (the 3.0 ns runs, extracted core):
+Whole receiver over the coil, from `signoff sim signoff/biax_tier.toml stream --corner tt,ss_cold,ss_hot,ff_cold --at clk_phase=2.9n,3.0n,3.1n` (the 2.9 ns runs, extracted core):
 
 | Row | Limit | tt | ss_cold | ss_hot | ff_cold | Margin | Status |
 |---|---|---|---|---|---|---|---|
-| Rail minimum after release (V) | at least 1.22 | 1.276 | 1.284 | 1.271 | 1.282 | 51 mV (ss_hot) | met |
-| Rail maximum after release (V) | at most 1.38 | 1.335 | 1.333 | 1.347 | 1.332 | 33 mV (ss_hot) | met |
-| Rectifier peak from carrier-on (V) | at most 1.95 | 1.643 | 1.613 | 1.661 | 1.667 | 283 mV (ff_cold) | met |
-| Bit errors over the coil | 0 | 0 in 168 | 0 in 152 | 0 in 146 | 0 in 180 | | met |
-| Bits compared | at least 127 | 168 | 152 | 146 | 180 | | met |
-| Carrier-on to reset release (ns) | at most 300 | 167 | 229 | 252 | 117 | 48 ns (ss_hot) | met |
+| Rail minimum after release (V) | at least 1.22 | 1.283 | 1.288 | 1.281 | 1.288 | 61 mV (ss_hot) | met |
+| Rail maximum after release (V) | at most 1.38 | 1.342 | 1.340 | 1.360 | 1.345 | 20 mV (ss_hot) | met |
+| Rectifier peak from carrier-on (V) | at most 1.95 | 1.627 | 1.637 | 1.647 | 1.686 | 264 mV (ff_cold) | met |
+| Bit errors over the coil | 0 | 0 in 171 | 0 in 157 | 0 in 150 | 0 in 184 | | met |
+| Bits compared | at least 127 | 171 | 157 | 150 | 184 | | met |
+| Carrier-on to reset release (ns) | at most 300 | 152 | 211 | 237 | 101 | 63 ns (ss_hot) | met |
 | First bit after release correct | 1 | 1 | 1 | 1 | 1 | | met |
-| Rectifier switch stress (V) | at most 1.95 | 1.927 | 1.833 | 1.956 | 1.934 | -6 mV (ss_hot) | missed at ss_hot |
-| Reservoir minimum after release (V) | at least 1.45 | 1.495 | 1.551 | 1.438 | 1.560 | -12 mV (ss_hot) | missed at ss_hot |
-| Reservoir average after release (V) | | 1.588 | 1.589 | 1.581 | 1.626 | | printed |
+| Rectifier switch stress (V) | at most 1.95 | 1.885 | 1.827 | 1.891 | 1.897 | 53 mV (ff_cold) | met |
+| Reservoir minimum after release (V) | at least 1.45 | 1.515 | 1.570 | 1.453 | 1.583 | 3 mV (ss_hot) | met |
+| Reservoir average after release (V) | | 1.588 | 1.612 | 1.577 | 1.647 | | printed |
 
-DOUT settles 1.4 to 2.0 ns after the rising CLK edge at the slow corners, and a decision that follows a phase reversal from 1 to 0 is the slowest (up to 1.98 ns at ss_hot in the same run). The logic and the stream's measurement take DOUT on the falling edge, 2.0 ns after the rising one, so the drawn core meets it with little margin at ss_hot.
+DOUT settles 1.5 to 2.0 ns after the rising CLK edge, and a decision that follows a phase reversal from 1 to 0 is the slowest (1.50, 1.90, 1.86 and 1.19 ns at tt, ss_cold, ss_hot and ff_cold in the same runs, read from the waveforms). The logic and the stream's measurement take DOUT on the falling edge, 2.0 ns after the rising one, so at ss_cold the drawn core meets it with 100 ps to spare at 2.9 ns, and with 20 ps at 3.0 ns. The rail's maximum at ss_hot comes 180 ns after release, when the clamp's trim raises the reservoir, and the reservoir's minimum 5 ns after release, while the clamp still holds its untrimmed level for 85 C.
 
 ![Start-up at ff_cold](doc/startup_ff_cold.png)
 
-The plot is drawn by `make plots` from the waveforms of `stream` at ff_cold (the 3.0 ns run above). The reservoir is caught by the shunt clamp at its own level, about 1.60 V, 17 ns after carrier-on, and stays there without a relaxation cycle. The rail is soft-started, and RAIL_OK rises at 117 ns.
+The plot is drawn by `make plots` from the waveforms of a fresh `stream` run at ff_cold with the bench's 2.9 ns phase. The reservoir is caught by the shunt clamp at its own level, about 1.60 V, 17 ns after carrier-on, and stays there without a relaxation cycle. The rail is soft-started, and RAIL_OK rises at 117 ns.
 
 ### CLK phase window
 
-The window was swept on the extracted core by `signoff sim signoff/biax_tier.toml stream --corner tt,ss_cold,ss_hot,ff_cold --at clk_phase=2.7n,2.8n,3.1n,3.2n` and the 2.9 and 3.0 ns runs above, in 0.1 ns steps, the runs that `make phase` makes over its wider range. A phase of 2.7 ns decided most bits wrong at every corner. 3.3 ns and later were not run on this core.
+The window was swept on the extracted core by `signoff sim signoff/biax_tier.toml stream --corner tt,ss_cold,ss_hot,ff_cold --at clk_phase=2.8n` and the 2.9 to 3.1 ns runs above, in 0.1 ns steps, the runs that `make phase` makes over its wider range. Phases under 2.8 ns and over 3.1 ns were not run on this core.
 
-| Corner | Bit errors at 2.7 / 2.8 / 2.9 / 3.0 / 3.1 / 3.2 ns | Error-free window |
+| Corner | Bit errors at 2.8 / 2.9 / 3.0 / 3.1 ns | Error-free window |
 |---|---|---|
-| tt | 167 / 0 / 0 / 0 / 0 / 0 | 2.8 to at least 3.2 ns |
-| ss_cold | 113 / 35 / 0 / 0 / 22 / 38 | 2.9 to 3.0 ns |
-| ss_hot | 118 / 1 / 0 / 0 / 1 / 25 | 2.9 to 3.0 ns |
-| ff_cold | 180 / 0 / 0 / 0 / 0 / 0 | 2.8 to at least 3.2 ns |
+| tt | 0 / 0 / 0 / 0 | at least 2.8 to 3.1 ns |
+| ss_cold | 0 / 0 / 0 / 35 | 2.8 to 3.0 ns |
+| ss_hot | 0 / 0 / 0 / 1 | 2.8 to 3.0 ns |
+| ff_cold | 0 / 0 / 0 / 0 | at least 2.8 to 3.1 ns |
 
-The slow corners leave a window of only 0.1 to 0.3 ns, because the drawn core's clock path and latch are slower there. 3.0 ns is the one setting that was run error-free at every corner next to 2.9 ns.
+The slow corners close the window at 3.1 ns, where a 0 after a 1 reaches DOUT after the falling edge that captures it. The bench's 2.9 ns lies in the middle of the window that every corner shares.
 
 ### Blocks and special cases
 
@@ -61,9 +61,9 @@ The slow corners leave a window of only 0.1 to 0.3 ns, because the drawn core's 
 |---|---|---|---|---|
 | Loopback errors, read on the scan pins | 0 | 0 at every corner, 147 to 151 bits checked | `signoff sim signoff/biax_tier.toml testmode --corner tt,ss_cold,ss_hot,ff_cold` (extracted core) | met |
 | Test-mode release (ns) | at most 300 | 16.7 to 30.2 | same run | met |
-| Offset sigma, 30 seeds (mV) | at most 8 | 4.67 (tt), 4.94 (ss_hot), 4.49 (ff_cold); at ss_cold one sample does not flip within ±50 mV and the other 29 give 6.45 with a mean of +18.4 | `signoff sim signoff/biax_tier.toml offset --corner tt,ss_cold,ss_hot,ff_cold --samples 30` (extracted core) | missed at ss_cold |
+| Offset sigma, 30 seeds (mV) | at most 8 | 3.74 (tt), 3.67 (ss_cold), 4.00 (ss_hot), 3.55 (ff_cold), every sample flipping within ±50 mV | `signoff sim signoff/biax_tier.toml offset --corner tt,ss_cold,ss_hot,ff_cold --samples 30` (extracted core) | met |
 | First bit after the input hold opens, four carrier phases | 1 | 1 at every corner and phase | `signoff sim signoff/biax_tier.toml holdopen --corner tt,ss_cold,ss_hot,ff_cold` (extracted core) | met |
-| Input residual when the hold opens (mV) | within 10 | -3.32 to 3.95 | same run | met |
+| Input residual when the hold opens (mV) | within 10 | -3.15 to 4.11 | same run | met |
 | Quiescent current, tt (uA) | at most 180 | 177.2 | `signoff sim signoff/biax_tier.toml quiescent --corner tt` (extracted core) | met, 2.8 uA margin |
 | VREF pin current, tt (uA) | | 0.016 | same run | printed |
 | Rail under mismatch, 3 sigma of 30 seeds, tt (V) | 1.22 to 1.38 | 1.292 to 1.311 | `signoff sim signoff/biax_tier.toml regulation --corner tt --samples 30` | met |
@@ -89,7 +89,7 @@ The drawn core has its own configuration, `signoff/sense_amp.toml`, of kind anal
 
 ![Sense-amplifier core](doc/sense_amp_layout.png)
 
-Each bench was also run once outside the lock's corners, at crossings of process, temperature, passives and driver supply. doc/corners.rst gives every figure with its command. The rectifier's switch stress exceeds 1.95 V at the two hot crossings (1.985 V at ff and 85 C with a 1.62 V driver), which is listed in `signoff/pending`. Every other row was met at every crossing it was run at.
+Each bench was also run once outside the lock's corners, at crossings of process, temperature, passives and driver supply. doc/corners.rst gives every figure with its command. Every row was met at every crossing it was run at, on the circuits of this commit. The first pass had found the rectifier's switch stress over 1.95 V at the two hot crossings (1.985 V at ff and 85 C with a 1.62 V driver), which the rectifier's gate floors removed (1.859 V there now).
 
 Rows that are not met stand in `signoff/pending` with their reason and best figure, and CI prints that list. The link model with its BER row, the logic's own bench and flow, the planted faults and the datasheet are not built yet and are listed there too.
 
