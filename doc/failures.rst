@@ -911,3 +911,5 @@ Quiescent current with the memory removed
 With the faster precharge the quiescent current at tt rose from 177.2 to 203.5 uA against the 180 uA limit (``signoff sim signoff/biax_tier.toml quiescent --corner tt``). A private copy of the bench with a 0 V source in each block's supply (``build/dev/lead/qsplit``) split it into 4.4 uA for the rectifier, 30.2 uA for the clamp, 9.1 uA for the bias, 38.7 uA for the regulator itself, 10.1 uA for the reset, 2.2 uA for the logic and 108.8 uA for the sense amplifier. The hysteresis deck with its inputs held still (``build/dev/lead/saiq``) drew 79.5 uA in the core with 20 mV across the inputs, 84.5 uA with 2 mV, 92.3 uA with none and 110.8 uA with -0.2 mV, the core's own offset, because a decision near the threshold keeps the latch and the NAND latch conducting while it resolves. With no carrier the core's kickback leaves the inputs within about 0.1 mV of the threshold, on the side opposite to the last decision, so in the quiescent bench DOUT toggled on every sample and each decision started near the threshold. The 177.2 uA of the earlier core was read while the late precharge made it hold its last decision.
 
 Three changes were tried on the core first. The NAND latch's pull-ups at 2 um instead of 3 um gave 194.0 uA in a private copy of the bench on the extracted netlist, but DOUT fell 150 ps later at ss_cold and ss_hot in the reversal probe, where the stream has about 60 ps to spare, so they stay at 3 um. Track order without the ground shields beside the drain and latch tracks (a private copy of the layout script, ``build/layout_try``) cut the latch wiring only from 19.3 to 16.7 fF and made the two latch nodes differ by 0.5 fF. A second-stage clock pull-up of 4 um instead of 6 um made DOUT 210 ps later at ss_cold. The clamp's wider follower (attempt 15 above) brought the bench to 195.3 uA. The regulator's tail then went from 7 um to 5, 4 and 3 um in private copies (``build/dev/lead/L5.toml`` and so on), which gave 185.3, 180.9 and 175.2 uA. The 3 um tail is kept. Its loop margin rose to 83.8 to 87.7 deg, the rail droop after a 100 mV reservoir step grew from 35.2 to 43.4 mV at ss_hot, and the sequence bench released 6 ns later at ss_hot (292.5 ns, of which the clamp's slower start-up took 20 ns).
+
+The smaller tail lowered the loop's crossover, and the stream's rail rose to 1.374 V about 160 ns after release at ss_hot, 6 mV under the 1.38 V limit, while the trim raised the reservoir (``signoff sim signoff/biax_tier.toml stream --corner ss_hot``). The compensation capacitor, cut from 70 to 56 um square with the tail, brought the crossover back: the regulator's phase margin is 60.6 to 69.3 deg, the rail's maximum 1.360 V and the sequence bench's release at ss_hot 257 ns in the clean-clone sign-off run of fb852bf. A 50 um capacitor gave 1.353 V but 49.1 deg at ff_cold (private ``build/dev/lead/L3d.toml``), so 56 um was kept. The same run read 175.3 uA of quiescent current at tt.

@@ -40,7 +40,7 @@ DOUT settles 1.5 to 2.0 ns after the rising CLK edge, and a decision that follow
 
 ![Start-up at ff_cold](doc/startup_ff_cold.png)
 
-The plot is drawn by `make plots` from the waveforms of a fresh `stream` run at ff_cold with the bench's 2.9 ns phase. The reservoir is caught by the shunt clamp at its own level, about 1.60 V, 17 ns after carrier-on, and stays there without a relaxation cycle. The rail is soft-started, and RAIL_OK rises at 117 ns.
+The plot is drawn by `make plots` from the waveforms of a fresh `stream` run at ff_cold with the bench's 2.9 ns phase (`signoff sim signoff/biax_tier.toml stream --corner ff_cold`, extracted core). The reservoir passes 1.5 V 15 ns after carrier-on and is caught by the shunt clamp at its own level, about 1.63 V at -40 C, by 30 ns, with no relaxation cycle. The small dips are the phase reversals. The rail is soft-started, and RAIL_OK rises at 101 ns.
 
 ### CLK phase window
 
@@ -57,41 +57,44 @@ The slow corners close the window at 3.1 ns, where a 0 after a 1 reaches DOUT af
 
 ### Blocks and special cases
 
-| Row | Limit | Result over the corners | Run | Status |
+Every figure in this table is from `signoff run signoff/biax_tier.toml` in `.ci/run` on a clean clone of fb852bf, whose benches hold the extracted core where they contain it. C is each of tt, ss_cold, ss_hot and ff_cold, and the bench column names the run inside it (`signoff sim signoff/biax_tier.toml BENCH --corner C` gives the same run by itself).
+
+| Row | Limit | Result over the corners | Bench | Status |
 |---|---|---|---|---|
-| Loopback errors, read on the scan pins | 0 | 0 at every corner, 147 to 151 bits checked | `signoff sim signoff/biax_tier.toml testmode --corner tt,ss_cold,ss_hot,ff_cold` (extracted core) | met |
-| Test-mode release (ns) | at most 300 | 16.7 to 30.2 | same run | met |
-| Offset sigma, 30 seeds (mV) | at most 8 | 3.74 (tt), 3.67 (ss_cold), 4.00 (ss_hot), 3.55 (ff_cold), every sample flipping within ±50 mV | `signoff sim signoff/biax_tier.toml offset --corner tt,ss_cold,ss_hot,ff_cold --samples 30` (extracted core) | met |
-| First bit after the input hold opens, four carrier phases | 1 | 1 at every corner and phase | `signoff sim signoff/biax_tier.toml holdopen --corner tt,ss_cold,ss_hot,ff_cold` (extracted core) | met |
-| Input residual when the hold opens (mV) | within 10 | -3.15 to 4.11 | same run | met |
-| Quiescent current, tt (uA) | at most 180 | 177.2 | `signoff sim signoff/biax_tier.toml quiescent --corner tt` (extracted core) | met, 2.8 uA margin |
-| VREF pin current, tt (uA) | | 0.016 | same run | printed |
-| Rail under mismatch, 3 sigma of 30 seeds, tt (V) | 1.22 to 1.38 | 1.292 to 1.311 | `signoff sim signoff/biax_tier.toml regulation --corner tt --samples 30` | met |
-| Settled rail above the POR release point, 30 seeds, tt (V) | above 0 | 0.054 to 0.077 | same run | met |
-| Reservoir with the clamp sinking 5 mA, mean plus 3 sigma, tt (V) | at most 1.95 | 1.622 | an earlier run of the same command, with the present clamp | met |
-| Rail with VRECT at 1.45 and 1.65 V (V) | 1.22 to 1.38 | 1.299 to 1.301 | `signoff sim signoff/biax_tier.toml regulation --corner C --samples 0 --at vrect=1.45,1.55,1.65` at each corner | met |
-| Regulator phase margin, 50 uA and 0.8 mA (deg) | at least 45 | 63.7 to 70.7 at the corners' vrect, 65.4 to 72.5 with VRECT at 1.45 to 1.65 V | `signoff sim signoff/biax_tier.toml stability --corner C`, and with `--at vrect=1.45,1.55,1.65` | met |
-| Clamp phase margin, 0.5 and 5 mA (deg) | at least 45 | 49.4 (ss_cold) to 58.4 | `signoff sim signoff/biax_tier.toml stability --corner C` | met |
-| Clamp under an 85 mV/ns ramp, main bias off (V) | at most 1.95 | 1.614 to 1.678 | `signoff sim signoff/biax_tier.toml sequence startup --corner tt,ss_cold,ss_hot,ff_cold` | met |
-| Bias start-up, fast and slow ramps (ns) | at most 100 | 25.2 to 61.1 | same run | met |
-| Rectifier stress with the reservoir held at 1.6 V (V) | at most 1.95 | 1.821 to 1.941 (ss_hot) | `signoff sim signoff/biax_tier.toml rectifier --corner C` | met |
-| Rectifier idle current, carrier off at 1.95 V (uA) | at most 5 | 1.97 to 3.84 | same run | met |
-| Rectifier current with the reservoir held at 1.6 V (mA) | | 1.58 (ss_hot) to 4.91 (ff_cold) | same run | printed |
-| Power chain from a link stand-in, release (ns) | at most 300 | 118 to 267 | the `sequence startup` run above | met |
-| Power chain from a link stand-in, rail after release (V) | 1.22 to 1.38 | 1.272 to 1.345 | the `sequence startup` run above | met |
-| Power delivered at 1.30 V, tt, 1.98 V driver (mW, stretch) | at least 1 | no figure: the bench's measure found no point where the rail falls to 1.22 V within its load ramp to 3 mA | `signoff run signoff/biax_tier.toml` on a clean clone | not measured |
+| Loopback errors, read on the scan pins | 0 | 0 at every corner, 147 to 151 bits checked | `testmode` | met |
+| Test-mode release (ns) | at most 300 | 16.6 to 30.1 | `testmode` | met |
+| Offset sigma, 30 seeds (mV) | at most 8 | 3.74 (tt), 3.67 (ss_cold), 4.00 (ss_hot), 3.55 (ff_cold), every sample flipping within ±50 mV | `offset --samples 30` | met |
+| First bit after the input hold opens, four carrier phases | 1 | 1 at every corner and phase | `holdopen` | met |
+| Input residual when the hold opens (mV) | within 10 | -3.15 to 4.11 | `holdopen` | met |
+| Quiescent current, tt (uA) | at most 180 | 175.3 | `quiescent` | met, 4.7 uA margin |
+| VREF pin current, tt (uA) | | 0.018 | `quiescent` | printed |
+| Rail under mismatch, 3 sigma of 30 seeds, tt (V) | 1.22 to 1.38 | 1.290 to 1.310 | `regulation --samples 30` | met |
+| Settled rail above the POR release point, 30 seeds, tt (V) | above 0 | 0.053 to 0.075 | `regulation --samples 30` | met |
+| Reservoir with the clamp sinking 5 mA, 3 sigma of 30 seeds, tt (V) | at most 1.95 | 1.603 to 1.618 | `regulation --samples 30` | met |
+| Rail with VRECT at 1.45 and 1.65 V (V) | 1.22 to 1.38 | 1.297 to 1.300 | `regulation --at vrect=1.45,1.65` | met |
+| Rail droop after a 100 mV, 1 ns reservoir step (mV, stretch) | | 14.4 (ff_cold) to 44.4 (ss_hot) | `regulation` | printed |
+| Regulator phase margin, 50 uA and 0.8 mA (deg) | at least 45 | 60.6 to 69.3 at the corners' vrect, 63.3 to 72.8 with VRECT at 1.45 and 1.65 V | `stability` | met |
+| Clamp phase margin, 0.5 and 5 mA (deg) | at least 45 | 48.5 (ss_cold) to 57.0 | `stability` | met |
+| Clamp under an 85 mV/ns ramp, main bias off (V) | at most 1.95 | 1.633 to 1.693 | `startup` | met |
+| Bias start-up, fast and slow ramps (ns) | at most 100 | 20.8 to 46.4 | `startup` | met |
+| Rectifier stress with the reservoir held at 1.6 V (V) | at most 1.95 | 1.785 to 1.876 (tt) | `rectifier` | met |
+| Rectifier idle current, carrier off at 1.95 V (uA) | at most 5 | 1.99 to 4.05 | `rectifier` | met |
+| Rectifier current with the reservoir held at 1.6 V (mA) | | 1.84 (ss_hot) to 5.23 (ff_cold) | `rectifier`, read from its log | printed |
+| Power chain from a link stand-in, release (ns) | at most 300 | 101 to 257 | `sequence` | met |
+| Power chain from a link stand-in, rail after release (V) | 1.22 to 1.38 | 1.282 to 1.353 | `sequence` | met |
+| Power delivered at 1.30 V, tt, 1.98 V driver (mW, stretch) | at least 1 | no figure: the bench's measure found no point where the rail falls to 1.22 V within its load ramp to 3 mA | `power` | not measured |
 | BER at the slow corners (model) | at most 1e-9 | | | not built |
 | Logic bench and flow rows | | | | not built |
 
-The rows of the offset, hold, loopback, quiescent, start-up, sequence and stream benches were run on the circuits of this commit. The regulation, stability and rectifier rows were run on the present regulator, reset, bias, clamp and rectifier before the last changes to the sense-amplifier core, which those benches do not contain. Each corner (C) above is one of tt, ss_cold, ss_hot and ff_cold.
+The stream figures above are from `signoff sim` runs of the same circuits and equal the clean-clone run's values.
 
-The drawn core has its own configuration, `signoff/sense_amp.toml`, of kind analog, with DRC, LVS and the offset row at tt on the extracted netlist. A clean-clone run of `.ci/run` on the final core ended `signoff run signoff/sense_amp.toml` with SIGNOFF PASS: zero DRC errors, an LVS match and the offset row met at tt. The layout is 60 x 56.75 um (3,405 um2) and is drawn by `layout/sense_amp.py`, which `make layout` runs.
+The drawn core has its own configuration, `signoff/sense_amp.toml`, of kind analog, with DRC, LVS and the offset row at tt on the extracted netlist. The clean-clone run of `.ci/run` on fb852bf ended `signoff run signoff/sense_amp.toml` with SIGNOFF PASS: zero DRC errors, an LVS match, the extraction and the offset row met at tt. The layout is 60 x 56.75 um (3,405 um2) and is drawn by `layout/sense_amp.py`, which `make layout` runs.
 
 ![Sense-amplifier core](doc/sense_amp_layout.png)
 
 Each bench was also run once outside the lock's corners, at crossings of process, temperature, passives and driver supply. doc/corners.rst gives every figure with its command. Every row was met at every crossing it was run at, on the circuits of this commit. The first pass had found the rectifier's switch stress over 1.95 V at the two hot crossings (1.985 V at ff and 85 C with a 1.62 V driver), which the rectifier's gate floors removed (1.859 V there now).
 
-Rows that are not met stand in `signoff/pending` with their reason and best figure, and CI prints that list. The link model with its BER row, the logic's own bench and flow, the planted faults and the datasheet are not built yet and are listed there too.
+Every row that is built is met at every locked corner, and the stretch row for delivered power has no figure (see the table above). The link model with its BER row, the logic's own bench and flow, the planted faults and the datasheet are not built yet and stand in `signoff/pending` with their reason, and CI prints that list.
 
 ## Setting up
 
