@@ -26,7 +26,7 @@ Whole receiver over the coil, from `signoff sim signoff/biax_tier.toml stream --
 | Row | Limit | tt | ss_cold | ss_hot | ff_cold | Margin | Status |
 |---|---|---|---|---|---|---|---|
 | Rail minimum after release (V) | at least 1.22 | 1.283 | 1.288 | 1.281 | 1.288 | 61 mV (ss_hot) | met |
-| Rail maximum after release (V) | at most 1.38 | 1.342 | 1.340 | 1.360 | 1.345 | 20 mV (ss_hot) | met |
+| Rail maximum after release (V) | at most 1.38 | 1.342 | 1.340 | 1.360 | 1.345 | 19.8 mV (ss_hot) | met |
 | Rectifier peak from carrier-on (V) | at most 1.95 | 1.627 | 1.637 | 1.647 | 1.686 | 264 mV (ff_cold) | met |
 | Bit errors over the coil | 0 | 0 in 171 | 0 in 157 | 0 in 150 | 0 in 184 | | met |
 | Bits compared | at least 127 | 171 | 157 | 150 | 184 | | met |
@@ -36,7 +36,7 @@ Whole receiver over the coil, from `signoff sim signoff/biax_tier.toml stream --
 | Reservoir minimum after release (V) | at least 1.45 | 1.515 | 1.570 | 1.453 | 1.583 | 3 mV (ss_hot) | met |
 | Reservoir average after release (V) | | 1.588 | 1.612 | 1.577 | 1.647 | | printed |
 
-DOUT settles 1.5 to 2.0 ns after the rising CLK edge, and a decision that follows a phase reversal from 1 to 0 is the slowest (1.50, 1.90, 1.86 and 1.19 ns at tt, ss_cold, ss_hot and ff_cold in the same runs, read from the waveforms). The logic and the stream's measurement take DOUT on the falling edge, 2.0 ns after the rising one, so at ss_cold the drawn core meets it with 100 ps to spare at 2.9 ns, and with 20 ps at 3.0 ns. The rail's maximum at ss_hot comes 180 ns after release, when the clamp's trim raises the reservoir, and the reservoir's minimum 5 ns after release, while the clamp still holds its untrimmed level for 85 C.
+DOUT settles 1.5 to 2.0 ns after the rising CLK edge, and a decision that follows a phase reversal from 1 to 0 is the slowest (1.50, 1.90, 1.86 and 1.19 ns at tt, ss_cold, ss_hot and ff_cold in the same runs, read from the waveforms). The logic and the stream's measurement take DOUT on the falling edge, 2.0 ns after the rising one, so at ss_cold the drawn core meets it with 100 ps to spare at 2.9 ns, and with 20 ps at 3.0 ns. The rail's maximum at ss_hot comes 180 ns after release, when the clamp's trim raises the reservoir, and the reservoir's minimum 5 ns after release, while the clamp still holds its untrimmed level for 85 C. That rail maximum leaves 19.8 mV under the window's top, 0.2 mV short of the 20 mV aimed for: a smaller compensation capacitor in the regulator gave 26.7 mV but only 49 deg of loop margin at ff_cold (Design failures, "Quiescent current with the memory removed").
 
 ![Start-up at ff_cold](doc/startup_ff_cold.png)
 
