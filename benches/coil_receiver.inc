@@ -1,4 +1,8 @@
 * the receiver over the coil pair in normal operation, shared by stream and power
+
+* clk rises 2.9 ns into each bit, the middle of the slow corners' error-free window
+.param clk_phase=2.9n
+
 .include spice/biax_rx.spice
 .include benches/tx_link.spice
 .include benches/logic_idle.spice

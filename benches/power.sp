@@ -1,7 +1,5 @@
 biax_rx delivered power under a rising load, prbs-7 stream over the coil pair
 
-.param clk_phase=2.9n
-
 .include benches/coil_receiver.inc
 .include benches/load_sink.spice
 

@@ -9,11 +9,9 @@ vcarrier carrier 0 pulse(0 {vdd} 0.2n 50p 50p 450p 1n)
 vreversing reversing 0 pwl(0n {vdd} 0.475n {vdd} 0.525n 0 0.975n 0 1.025n {vdd} 1.475n {vdd} 1.525n 0 1.975n 0 2.025n {vdd} 2.475n {vdd} 2.525n 0 2.975n 0 3.025n {vdd} 3.475n {vdd} 3.525n 0 3.975n 0 4.025n {vdd} 4.475n {vdd} 4.525n 0 4.975n 0 5.025n {vdd} 5.475n {vdd} 5.525n 0 5.975n 0 6.025n {vdd} 6.475n {vdd} 6.525n 0 6.975n 0 7.025n {vdd} 7.475n {vdd} 7.525n 0 8.475n 0 8.525n {vdd} 8.975n {vdd} 9.025n 0 9.475n 0 9.525n {vdd} 9.975n {vdd} 10.025n 0 10.475n 0 10.525n {vdd} 10.975n {vdd} 11.025n 0 11.475n 0 11.525n {vdd} 11.975n {vdd} 12.025n 0 12.475n 0 12.525n {vdd} 12.975n {vdd} 13.025n 0 13.475n 0 13.525n {vdd} 13.975n {vdd} 14.025n 0 14.475n 0 14.525n {vdd} 14.975n {vdd} 15.025n 0 15.475n 0 15.525n {vdd} 16n {vdd}) r=0
 vburst burst 0 pulse(0 {vdd} 0.2n 50p 50p 450p 1n 10)
 
-* tuning and amplifier coupling load on each receive coil
-* the tuning halves are 12 um square, retuned for the rectifier's own capacitance
+* the receiver's tuning and the amplifier's coupling load on each receive coil
 .subckt rx_load rxp rxn vss
-xtunea rxp rxn sky130_fd_pr__cap_mim_m3_1 w=12 l=12
-xtuneb rxn rxp sky130_fd_pr__cap_mim_m3_1 w=12 l=12
+xtuning rxp rxn tuning
 ccouplep rxp inp 20f
 ccouplen rxn inn 20f
 cinputp inp vss 180f

@@ -49,7 +49,7 @@ Block benches that have no transmitter take the reservoir, rail and forced-rail 
 Results
 -------
 
-Every figure is from the schematic, from one run of the command in its row. The rows with 30 seeds use the fixed-seed mismatch of ``signoff sim``.
+Every figure is from one run of the command in its row. The sense-amplifier, test-mode and stream rows hold the drawn core's extracted netlist and the schematics of the other blocks, and every other row is from schematics. The rows with 30 seeds use the fixed-seed mismatch of ``signoff sim``.
 
 .. list-table::
    :header-rows: 1

@@ -1,8 +1,7 @@
 .subckt biax_rx rxp rxn vrail vref vss clk dout rail_ok test_en scan_en scan_in scan_out
 
-* tuning, two anti-parallel halves so each terminal carries one bottom plate
-xtune_p rxp rxn sky130_fd_pr__cap_mim_m3_1 w=12 l=12
-xtune_n rxn rxp sky130_fd_pr__cap_mim_m3_1 w=12 l=12
+* tuning
+xtuning rxp rxn tuning
 
 * power
 xrectifier rxp rxn vrect vss rectifier

@@ -21,7 +21,7 @@ biax-tier is a receiver hard macro in SKY130 (1.8 V devices) for the upper tier 
 
 Each figure below names the run that made it. The receiver's figures are from the schematics of the power blocks, the injector and the logic (transistors with junction areas and estimated wire loads) and from the netlist of the drawn sense-amplifier core that signoff extracts from `build/layout/sense_amp.gds` in the same run. The lock's corners are tt (driver 1.80 V, 27 C), ss_cold and ss_hot (1.62 V, -40 and 85 C, resistors and capacitors high) and ff_cold (1.98 V, -40 C, low). The stream's CLK phase is 2.9 ns after each bit boundary, the middle of the slow corners' error-free window (see below).
 
-Whole receiver over the coil, from `signoff sim signoff/biax_tier.toml stream --corner tt,ss_cold,ss_hot,ff_cold --at clk_phase=2.9n,3.0n,3.1n` (the 2.9 ns runs, extracted core):
+Whole receiver over the coil, from `signoff sim signoff/biax_tier.toml stream --corner tt,ss_cold,ss_hot,ff_cold --at clk_phase=2.9n,3.0n,3.1n` (the 2.9 ns runs, extracted core and schematic power blocks and logic):
 
 | Row | Limit | tt | ss_cold | ss_hot | ff_cold | Margin | Status |
 |---|---|---|---|---|---|---|---|
@@ -57,34 +57,34 @@ The slow corners close the window at 3.1 ns, where a 0 after a 1 reaches DOUT af
 
 ### Blocks and special cases
 
-Every figure in this table is from `signoff run signoff/biax_tier.toml` in `.ci/run` on a clean clone of fb852bf, whose benches hold the extracted core where they contain it. C is each of tt, ss_cold, ss_hot and ff_cold, and the bench column names the run inside it (`signoff sim signoff/biax_tier.toml BENCH --corner C` gives the same run by itself).
+Every figure in this table is from `signoff run signoff/biax_tier.toml` in `.ci/run` on a clean clone of fb852bf, whose benches hold the extracted core where they contain it. C is each of tt, ss_cold, ss_hot and ff_cold, the bench column names the run inside it, and the netlist column says which benches hold the drawn core's extracted netlist (`signoff sim signoff/biax_tier.toml BENCH --corner C` gives the same run by itself).
 
-| Row | Limit | Result over the corners | Bench | Status |
-|---|---|---|---|---|
-| Loopback errors, read on the scan pins | 0 | 0 at every corner, 147 to 151 bits checked | `testmode` | met |
-| Test-mode release (ns) | at most 300 | 16.6 to 30.1 | `testmode` | met |
-| Offset sigma, 30 seeds (mV) | at most 8 | 3.74 (tt), 3.67 (ss_cold), 4.00 (ss_hot), 3.55 (ff_cold), every sample flipping within ±50 mV | `offset --samples 30` | met |
-| First bit after the input hold opens, four carrier phases | 1 | 1 at every corner and phase | `holdopen` | met |
-| Input residual when the hold opens (mV) | within 10 | -3.15 to 4.11 | `holdopen` | met |
-| Quiescent current, tt (uA) | at most 180 | 175.3 | `quiescent` | met, 4.7 uA margin |
-| VREF pin current, tt (uA) | | 0.018 | `quiescent` | printed |
-| Rail under mismatch, 3 sigma of 30 seeds, tt (V) | 1.22 to 1.38 | 1.290 to 1.310 | `regulation --samples 30` | met |
-| Settled rail above the POR release point, 30 seeds, tt (V) | above 0 | 0.053 to 0.075 | `regulation --samples 30` | met |
-| Reservoir with the clamp sinking 5 mA, 3 sigma of 30 seeds, tt (V) | at most 1.95 | 1.603 to 1.618 | `regulation --samples 30` | met |
-| Rail with VRECT at 1.45 and 1.65 V (V) | 1.22 to 1.38 | 1.297 to 1.300 | `regulation --at vrect=1.45,1.65` | met |
-| Rail droop after a 100 mV, 1 ns reservoir step (mV, stretch) | | 14.4 (ff_cold) to 44.4 (ss_hot) | `regulation` | printed |
-| Regulator phase margin, 50 uA and 0.8 mA (deg) | at least 45 | 60.6 to 69.3 at the corners' vrect, 63.3 to 72.8 with VRECT at 1.45 and 1.65 V | `stability` | met |
-| Clamp phase margin, 0.5 and 5 mA (deg) | at least 45 | 48.5 (ss_cold) to 57.0 | `stability` | met |
-| Clamp under an 85 mV/ns ramp, main bias off (V) | at most 1.95 | 1.633 to 1.693 | `startup` | met |
-| Bias start-up, fast and slow ramps (ns) | at most 100 | 20.8 to 46.4 | `startup` | met |
-| Rectifier stress with the reservoir held at 1.6 V (V) | at most 1.95 | 1.785 to 1.876 (tt) | `rectifier` | met |
-| Rectifier idle current, carrier off at 1.95 V (uA) | at most 5 | 1.99 to 4.05 | `rectifier` | met |
-| Rectifier current with the reservoir held at 1.6 V (mA) | | 1.84 (ss_hot) to 5.23 (ff_cold) | `rectifier`, read from its log | printed |
-| Power chain from a link stand-in, release (ns) | at most 300 | 101 to 257 | `sequence` | met |
-| Power chain from a link stand-in, rail after release (V) | 1.22 to 1.38 | 1.282 to 1.353 | `sequence` | met |
-| Power delivered at 1.30 V, tt, 1.98 V driver (mW, stretch) | at least 1 | no figure: the bench's measure found no point where the rail falls to 1.22 V within its load ramp to 3 mA | `power` | not measured |
-| BER at the slow corners (model) | at most 1e-9 | | | not built |
-| Logic bench and flow rows | | | | not built |
+| Row | Limit | Result over the corners | Bench | Netlist | Status |
+|---|---|---|---|---|---|
+| Loopback errors, read on the scan pins | 0 | 0 at every corner, 147 to 151 bits checked | `testmode` | extracted core, schematic elsewhere | met |
+| Test-mode release (ns) | at most 300 | 16.6 to 30.1 | `testmode` | extracted core, schematic elsewhere | met |
+| Offset sigma, 30 seeds (mV) | at most 8 | 3.74 (tt), 3.67 (ss_cold), 4.00 (ss_hot), 3.55 (ff_cold), every sample flipping within ±50 mV | `offset --samples 30` | extracted core, schematic elsewhere | met |
+| First bit after the input hold opens, four carrier phases | 1 | 1 at every corner and phase | `holdopen` | extracted core, schematic elsewhere | met |
+| Input residual when the hold opens (mV) | within 10 | -3.15 to 4.11 | `holdopen` | extracted core, schematic elsewhere | met |
+| Quiescent current, tt (uA) | at most 180 | 175.3 | `quiescent` | extracted core, schematic elsewhere | met, 4.7 uA margin |
+| VREF pin current, tt (uA) | | 0.018 | `quiescent` | extracted core, schematic elsewhere | printed |
+| Rail under mismatch, 3 sigma of 30 seeds, tt (V) | 1.22 to 1.38 | 1.290 to 1.310 | `regulation --samples 30` | schematic | met |
+| Settled rail above the POR release point, 30 seeds, tt (V) | above 0 | 0.053 to 0.075 | `regulation --samples 30` | schematic | met |
+| Reservoir with the clamp sinking 5 mA, 3 sigma of 30 seeds, tt (V) | at most 1.95 | 1.603 to 1.618 | `regulation --samples 30` | schematic | met |
+| Rail with VRECT at 1.45 and 1.65 V (V) | 1.22 to 1.38 | 1.297 to 1.300 | `regulation --at vrect=1.45,1.65` | schematic | met |
+| Rail droop after a 100 mV, 1 ns reservoir step (mV, stretch) | | 14.4 (ff_cold) to 44.4 (ss_hot) | `regulation` | schematic | printed |
+| Regulator phase margin, 50 uA and 0.8 mA (deg) | at least 45 | 60.6 to 69.3 at the corners' vrect, 63.3 to 72.8 with VRECT at 1.45 and 1.65 V | `stability` | schematic | met |
+| Clamp phase margin, 0.5 and 5 mA (deg) | at least 45 | 48.5 (ss_cold) to 57.0 | `stability` | schematic | met |
+| Clamp under an 85 mV/ns ramp, main bias off (V) | at most 1.95 | 1.633 to 1.693 | `startup` | schematic | met |
+| Bias start-up, fast and slow ramps (ns) | at most 100 | 20.8 to 46.4 | `startup` | schematic | met |
+| Rectifier stress with the reservoir held at 1.6 V (V) | at most 1.95 | 1.785 to 1.876 (tt) | `rectifier` | schematic | met |
+| Rectifier idle current, carrier off at 1.95 V (uA) | at most 5 | 1.99 to 4.05 | `rectifier` | schematic | met |
+| Rectifier current with the reservoir held at 1.6 V (mA) | | 1.84 (ss_hot) to 5.23 (ff_cold) | `rectifier`, read from its log | schematic | printed |
+| Power chain from a link stand-in, release (ns) | at most 300 | 101 to 257 | `sequence` | schematic | met |
+| Power chain from a link stand-in, rail after release (V) | 1.22 to 1.38 | 1.282 to 1.353 | `sequence` | schematic | met |
+| Power delivered at 1.30 V, tt, 1.98 V driver (mW, stretch) | at least 1 | no figure: the bench's measure found no point where the rail falls to 1.22 V within its load ramp to 3 mA | `power` | extracted core, schematic elsewhere | not measured |
+| BER at the slow corners (model) | at most 1e-9 | | | model | not built |
+| Logic bench and flow rows | | | | | not built |
 
 The stream figures above are from `signoff sim` runs of the same circuits and equal the clean-clone run's values.
 
