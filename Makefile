@@ -2,8 +2,9 @@ CORNER ?= tt
 TEMP ?= 27
 VTX ?= 1.8
 CONFIG := signoff/biax_tier.toml
-CORNERS := tt ss_cold ss_hot ff_cold
-BENCHES := stream testmode offset regulation quiescent stability startup power rectifier holdopen
+CORNERS := tt ss_cold ss_hot ff_cold ff_hot
+CORNER_LIST = $(subst $(space),$(comma),$(CORNERS))
+BENCHES := stream gap testmode offset regulation quiescent stability startup power rectifier holdopen sequence
 PHASES ?= 2.5 2.6 2.7 2.8 2.9 3.0 3.1 3.2
 PHASE_LIST = $(subst $(space),$(comma),$(addsuffix n,$(PHASES)))
 JOBS ?= 8
@@ -16,7 +17,7 @@ LOGIC := build/logic
 
 export TMPDIR ?= /tmp
 
-.PHONY: all logic layout stimulus sim corners mc testmode phase plots model datasheet flow crossed test clean
+.PHONY: all logic layout stimulus sim corners mc testmode phase gaps plots model datasheet flow crossed test clean
 
 all: logic layout
 
@@ -72,6 +73,17 @@ plots: logic layout
 	$(PYTHON) -m biax.plots build/plots/stream_ff_cold/spec/stream/ff_cold/stream.dat doc/startup_ff_cold.png \
 	  --title "start-up at ff_cold, stream bench, extracted core"
 
+# longer gaps of the carrier after release and a weak spell, at every corner
+GAP_LENGTHS ?= 70n,250n
+WEAK_SPELL ?= gap_ns=400n gap_level=0.6
+gaps: logic layout
+	mkdir -p build/gaps
+	signoff sim $(CONFIG) gap --corner $(CORNER_LIST) --at gap_ns=$(GAP_LENGTHS) -j $(JOBS) \
+	  --out build/gaps/stopped > build/gaps/stopped.log; grep -q '^gap ' build/gaps/stopped.log
+	signoff sim $(CONFIG) gap --corner $(CORNER_LIST) $(addprefix --at ,$(WEAK_SPELL)) -j $(JOBS) \
+	  --out build/gaps/weak > build/gaps/weak.log; grep -q '^gap ' build/gaps/weak.log
+	grep -h -e '^gap ' -e '^row .*missed' build/gaps/stopped.log build/gaps/weak.log | tee build/gaps/summary.txt
+
 # the link model, fitted from its own block runs at each corner
 MODEL_FIGURES := rail_min long_rail_min long_ripple_mv ber_log10
 model: logic layout
@@ -114,9 +126,9 @@ clean:
 
 # crossings outside the locked corners, run by hand and recorded in doc/corners.rst
 CROSSED := benches/crossed.toml
-CROSSINGS := ss_cold_low ff_hot_1v62 ff_cold_high tt_cold tt_hot
+CROSSINGS := ss_cold_low ff_hot_1v62 ff_cold_high tt_cold tt_hot sf_cold sf_hot fs_cold fs_hot
 SKEWS := sf fs
-CROSSED_BENCHES := startup regulation stability sequence holdopen testmode rectifier
+CROSSED_BENCHES := startup regulation stability sequence holdopen testmode rectifier stream
 SKEW_BENCHES := regulation holdopen
 
 crossed: logic layout

@@ -8,9 +8,8 @@
 .include benches/logic_idle.spice
 .include benches/prbs_carrier.inc
 
-* transmitter
+* transmitter, its supply vtx given by the deck
 rdata data_source data 50
-vtx vtx 0 {vdd}
 xtx data vtx rxp rxn 0 tx_link
 
 * receiver

@@ -3,6 +3,8 @@ biax_rx delivered power under a rising load, prbs-7 stream over the coil pair
 .include benches/coil_receiver.inc
 .include benches/load_sink.spice
 
+vtx vtx 0 {vdd}
+
 * load sink ramped from 0.5 to 3 mA once the rail has settled
 vload_supply load_supply 0 1.8
 iload_reference load_supply load_gate pwl(0 0.5m 400n 0.5m 1300n 3m)

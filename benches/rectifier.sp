@@ -26,19 +26,20 @@ xloadhold rxphold rxnhold 0 rx_load
 xrecthold rxphold rxnhold vrecthold 0 rectifier
 vhold vrecthold 0 1.6
 
-* stress with reversals on and vrect held at 1.6 v, the shunt clamp's level
-* vrect is ramped up with the carrier, because the reservoir is charged only by the carrier
-* and a carrier starting onto a full reservoir would step the coil common mode by vrect/2
+* stress with reversals on and the reservoir held by the shunt clamp at its own level
+* rail_up rises at 150 ns as the reset would, so the clamp catches the start untrimmed and trims after it
+vrailup railupsource 0 pwl(0 0 150n 0 150.1n {vrail})
+rrailup railupsource railup 1k
 xtxstress reversing vtx rxpstress rxnstress 0 tx_link
 xloadstress rxpstress rxnstress 0 rx_load
 xrectstress rxpstress rxnstress vrectstress 0 rectifier
-vstress vrectstress 0 pwl(0 0 50n 1.6)
+xclampstress vrectstress vref 0 vrectstress railup clamp
 
 * start-up and average with the 0.68 ma sink and the shunt clamp, reversals on
 xtxsink reversing vtx rxpsink rxnsink 0 tx_link
 xloadsink rxpsink rxnsink 0 rx_load
 xrectsink rxpsink rxnsink vrectsink 0 rectifier
-xclampsink vrectsink vref 0 vrectsink clamp
+xclampsink vrectsink vref 0 vrectsink railup clamp
 vreference reference 0 0.9
 rreference reference vref 1k
 vsinksupply sinksupply 0 1.8
@@ -54,7 +55,10 @@ voff vrectoff 0 1.95
 
 .control
 set num_threads=1
-save i(vhold) i(voff) vrectsink rxpoff rxnoff vrectstress rxpstress rxnstress
+save i(vhold) i(voff) vrectsink rxpoff rxnoff vrectstress
++ xrectstress.lower_drain_p xrectstress.lower_source_p xrectstress.lower_drain_n xrectstress.lower_source_n
++ xrectstress.upper_drain_p xrectstress.upper_source_p xrectstress.upper_drain_n xrectstress.upper_source_n
++ xrectstress.vss_switch xrectstress.vrect_switch
 + xrectstress.ngate_p xrectstress.ngate_n xrectstress.pgate_p xrectstress.pgate_n
 + xrectstress.nbias xrectstress.nref xrectstress.pbias xrectstress.pref
 tran 10p 400n 0 20p
@@ -71,13 +75,25 @@ if sink_peak > 1.5
   echo "rect_rise_ns = $&rect_rise_ns"
 end
 
+let vrect_peak = vecmax(v(vrectsink))
+echo "vrect_peak = $&vrect_peak"
+
 meas tran sink_avg avg v(vrectsink) from=300n to=400n
 let vrect_avg = sink_avg
 echo "vrect_avg = $&vrect_avg"
 
+* each switch at its own terminals, inside the contact and strap resistance
 let vr = v(vrectstress)
-let rp = v(rxpstress)
-let rn = v(rxnstress)
+let ldp = v(xrectstress.lower_drain_p)
+let lsp = v(xrectstress.lower_source_p)
+let ldn = v(xrectstress.lower_drain_n)
+let lsn = v(xrectstress.lower_source_n)
+let udp = v(xrectstress.upper_drain_p)
+let usp = v(xrectstress.upper_source_p)
+let udn = v(xrectstress.upper_drain_n)
+let usn = v(xrectstress.upper_source_n)
+let lb = v(xrectstress.vss_switch)
+let ub = v(xrectstress.vrect_switch)
 let gnp = v(xrectstress.ngate_p)
 let gnn = v(xrectstress.ngate_n)
 let gpp = v(xrectstress.pgate_p)
@@ -87,7 +103,7 @@ let nr = v(xrectstress.nref)
 let pb = v(xrectstress.pbias)
 let pr = v(xrectstress.pref)
 let rect_stress_v = 0
-foreach pair rp-gnp gnp rp rn-gnn gnn rn vr-gpp vr-rp gpp-rp vr-gpn vr-rn gpn-rn vr-pb vr-pr pb-pr nb nr nr-nb
+foreach pair ldp-gnp ldp-lsp ldp-lb gnp-lsp gnp-lb lsp-lb ldn-gnn ldn-lsn ldn-lb gnn-lsn gnn-lb lsn-lb udp-gpp udp-usp udp-ub gpp-usp gpp-ub usp-ub udn-gpn udn-usn udn-ub gpn-usn gpn-ub usn-ub vr-pb vr-pr pb-pr nb nr nr-nb
   let terminal = vecmax(abs($pair))
   if terminal > rect_stress_v
     let rect_stress_v = terminal

@@ -6,8 +6,10 @@ rref source vref 1k
 * rail at full load, then a 100 mV dip of vrect in 1 ns
 vrect rect 0 pwl(0 {vrect} 1u {vrect} 1.001u {vrect-0.1})
 xbias rect 0 nbias bias
-xldo rect vref rail 0 nbias up rail ldo
-xpor rail vref 0 ok up por
+xldo rect vref rail 0 nbias up rail rearm ldo
+xpor rail detect vref 0 0 ok up rearm por
+* the reset's reservoir input is held above its level, so its release follows the rail alone
+vdetect detect 0 1.6
 xsink rail sinkgate 0 0 sky130_fd_pr__nfet_01v8 w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
 xdiode sinkgate sinkgate 0 0 sky130_fd_pr__nfet_01v8 w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
 isink rect sinkgate 0.5m
@@ -15,7 +17,7 @@ isink rect sinkgate 0.5m
 * clamp alone sinking its design current
 iclamp 0 reservoir 5m
 xreservoir reservoir 0 sky130_fd_pr__cap_mim_m3_1 w=30 l=30 m=33
-xclamp reservoir vref 0 reservoir clamp
+xclamp reservoir vref 0 reservoir up clamp
 
 .control
 set num_threads=1

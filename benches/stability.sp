@@ -11,7 +11,7 @@ xbias vrect 0 nbias bias
 vup up 0 {vrail}
 
 * regulator at light load, loop broken at the divider
-xldolight vrect vref raillight 0 nbias up senselight ldo
+xldolight vrect vref raillight 0 nbias up senselight 0 ldo
 lbreaklight raillight senselight 1g
 cbreaklight senselight injectlight 1
 vinjectlight injectlight 0 dc 0 ac 1
@@ -20,7 +20,7 @@ xdiodelight gatelight gatelight 0 0 sky130_fd_pr__nfet_01v8 w=20 l=1 ad=5.8 as=5
 ilight vrect gatelight {iload_light}
 
 * regulator at heavy load
-xldoheavy vrect vref railheavy 0 nbias up senseheavy ldo
+xldoheavy vrect vref railheavy 0 nbias up senseheavy 0 ldo
 lbreakheavy railheavy senseheavy 1g
 cbreakheavy senseheavy injectheavy 1
 vinjectheavy injectheavy 0 dc 0 ac 1
@@ -31,14 +31,14 @@ iheavy vrect gateheavy {iload_heavy}
 * clamp fed by a current into the reservoir, at a light and a heavy shunt current
 iclamplight 0 reservoirlight {iclamp_light}
 xreservoirlight reservoirlight 0 sky130_fd_pr__cap_mim_m3_1 w=30 l=30 m=33
-xclamplight reservoirlight vref 0 clampsenselight clamp
+xclamplight reservoirlight vref 0 clampsenselight up clamp
 lclamplight reservoirlight clampsenselight 1g
 cclamplight clampsenselight clampinjectlight 1
 vclampinjectlight clampinjectlight 0 dc 0 ac 1
 
 iclampheavy 0 reservoirheavy {iclamp_heavy}
 xreservoirheavy reservoirheavy 0 sky130_fd_pr__cap_mim_m3_1 w=30 l=30 m=33
-xclampheavy reservoirheavy vref 0 clampsenseheavy clamp
+xclampheavy reservoirheavy vref 0 clampsenseheavy up clamp
 lclampheavy reservoirheavy clampsenseheavy 1g
 cclampheavy clampsenseheavy clampinjectheavy 1
 vclampinjectheavy clampinjectheavy 0 dc 0 ac 1

@@ -17,10 +17,10 @@ xmeterslow meterslow nbiasslow 0 0 sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.
 * regulator loads on both biases
 vref source 0 0.9
 rref source vref 1k
-xldofast fast vref railfast 0 nbiasfast upfast railfast ldo
-xporfast railfast vref 0 okfast upfast por
-xldoslow slow vref railslow 0 nbiasslow upslow railslow ldo
-xporslow railslow vref 0 okslow upslow por
+xldofast fast vref railfast 0 nbiasfast upfast railfast rearmfast ldo
+xporfast railfast fast vref 0 0 okfast upfast rearmfast por
+xldoslow slow vref railslow 0 nbiasslow upslow railslow rearmslow ldo
+xporslow railslow slow vref 0 0 okslow upslow rearmslow por
 xsinkfast railfast sinkgate 0 0 sky130_fd_pr__nfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
 xsinkslow railslow sinkgate 0 0 sky130_fd_pr__nfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
 vsink sinkgate 0 0.75
@@ -29,11 +29,11 @@ vsink sinkgate 0 0.75
 vdrive drive 0 pwl(0 0 {tdelay} 0 {tdelay+2.2/85e6} 2.2)
 rdrive drive reservoir 50
 xreservoir reservoir 0 sky130_fd_pr__cap_mim_m3_1 w=30 l=30 m=33
-xclamp reservoir vref 0 reservoir clamp
+xclamp reservoir vref 0 reservoir upoff clamp
 xbiasoff reservoir 0 nbiasoff bias
 vbiasoff nbiasoff 0 0
-xldooff reservoir vref railoff 0 nbiasoff upoff railoff ldo
-xporoff railoff vref 0 okoff upoff por
+xldooff reservoir vref railoff 0 nbiasoff upoff railoff rearmoff ldo
+xporoff railoff reservoir vref 0 0 okoff upoff rearmoff por
 
 .control
 set num_threads=1

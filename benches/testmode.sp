@@ -5,7 +5,7 @@ biax_rx production loopback with the rail forced through the pad
 .include benches/logic_cosim.spice
 
 .param clk_phase=3.2n
-.param scan_start={clk_phase + 688n - 1n}
+.param scan_start={clk_phase + 768n - 1n}
 
 * transmitter idle
 vtx vtx 0 {vdd}
@@ -26,14 +26,22 @@ vtest test_source 0 {vforce}
 rtest test_source test_en 50
 vscan_enable scan_source 0 pwl(0 0 {scan_start} 0 {scan_start + 50p} {vforce})
 rscan_enable scan_source scan_en 50
-vscan_in scan_in 0 0
+
+* pattern 11000101 on scan_in, one bit a period from scan_en, to come back behind the counts
+vscan_in scan_in_source 0 pwl(0 0 {scan_start} 0 {scan_start + 50p} {vforce}
++ {scan_start + 8n} {vforce} {scan_start + 8n + 50p} 0
++ {scan_start + 20n} 0 {scan_start + 20n + 50p} {vforce}
++ {scan_start + 24n} {vforce} {scan_start + 24n + 50p} 0
++ {scan_start + 28n} 0 {scan_start + 28n + 50p} {vforce}
++ {scan_start + 32n} {vforce} {scan_start + 32n + 50p} 0)
+rscan_in scan_in_source scan_in 50
 
 .control
 set num_threads=1
-save vrail rail_ok clk dout scan_en scan_out
-tran 10p 740n 0 20p
+save vrail rail_ok clk dout scan_en scan_in scan_out
+tran 10p 880n 0 20p
 set wr_singlescale
 set wr_vecnames
-wrdata testmode.dat vrail rail_ok clk dout scan_en scan_out
+wrdata testmode.dat vrail rail_ok clk dout scan_en scan_in scan_out
 .endc
 .end

@@ -12,13 +12,11 @@ BIT_S = 4e-9
 # cycle of the bit before, because the link delays the carrier by a fraction of a cycle
 SAMPLE_LAG_S = 1e-9
 
-# the logic's reset is released on the second falling edge after rail_ok, and its
-# checker counts from the seventeenth capture after that; an error reaches the
-# scan chain's copy of the count two falling edges after its check
-SYNC_EDGES = 2
-WARM_UP_CAPTURES = 16
-PIPELINE_EDGES = 2
-COUNTER_BITS = 8
+# the scan chain holds the error count and then the count of checks made, each
+# most significant bit first, and the pattern shifted in on scan_in follows them
+COUNT_BITS = 8
+PATTERN_BITS = 8
+SCAN_NETS = ("vrail", "rail_ok", "clk", "scan_en", "scan_in", "scan_out")
 
 
 class MeasureError(Exception):
@@ -101,23 +99,29 @@ def decisions(time, clock, dout, rail, after):
     return result
 
 
-# terminals of each rectifier switch: drain, gate, source and bulk; None is vss
+# terminals of each rectifier switch inside its contact and strap resistance: drain, gate,
+# source and bulk, as the stream's columns name them
 RECTIFIER_DEVICES = {
-    "nmos_p": ("rxp", "ngate_p", None, None),
-    "nmos_n": ("rxn", "ngate_n", None, None),
-    "pmos_p": ("rxp", "pgate_p", "vrect", "vrect"),
-    "pmos_n": ("rxn", "pgate_n", "vrect", "vrect"),
+    "lower_p": ("lower_drain_p", "ngate_p", "lower_source_p", "vss_switch"),
+    "lower_n": ("lower_drain_n", "ngate_n", "lower_source_n", "vss_switch"),
+    "upper_p": ("upper_drain_p", "pgate_p", "upper_source_p", "vrect_switch"),
+    "upper_n": ("upper_drain_n", "pgate_n", "upper_source_n", "vrect_switch"),
 }
 
 
 def device_stress(table):
-    """Largest voltage between any two terminals of any rectifier switch over the run."""
+    """Largest voltage between any two terminals of any rectifier switch over the table."""
+    missing = sorted({name for terminals in RECTIFIER_DEVICES.values() for name in terminals} - set(table))
+    if missing:
+        raise MeasureError(f"no rectifier terminal {', '.join(missing)}")
+    if not len(table["time"]):
+        raise MeasureError("no sample to take the rectifier stress from")
     worst = 0.0
     for terminals in RECTIFIER_DEVICES.values():
-        waves = [table[name] if name else np.zeros_like(table["time"]) for name in terminals]
-        for first in range(len(waves)):
-            for second in range(first + 1, len(waves)):
-                worst = max(worst, float(np.max(np.abs(waves[first] - waves[second]))))
+        for first in range(len(terminals)):
+            for second in range(first + 1, len(terminals)):
+                difference = table[terminals[first]] - table[terminals[second]]
+                worst = max(worst, float(np.max(np.abs(difference))))
     return worst
 
 
@@ -150,37 +154,55 @@ def stream_figures(table, bits=None):
     return figures
 
 
-def scan_count(time, clock, scan_enable, scan_out, rail):
-    """The error counter, shifted out most significant bit first while scan_en is high.
+def scan_levels(time, clock, scan_enable, rail, signals, count):
+    """Levels of each signal at the first `count` falling edges after scan_en rises.
 
-    The chain shifts on the falling edge, and the tester strobes scan_out at the next
-    falling edge, just before the shift that follows.
+    The chain shifts on the falling edge and takes scan_in there, and the tester
+    strobes scan_out at the next falling edge, just before the shift that follows.
     """
     starts = crossings(time, scan_enable, 0.5 * float(np.max(scan_enable)))
     if not len(starts):
         raise MeasureError("scan_en never rises")
     _, falling = clock_edges(time, clock)
-    samples = falling[falling > starts[0]][:COUNTER_BITS]
-    if len(samples) < COUNTER_BITS:
-        raise MeasureError("the run ends before the counter is shifted out")
-    count = 0
-    for when in samples:
-        count = 2 * count + int(value_at(time, scan_out, when) > 0.5 * value_at(time, rail, when))
-    return count, float(starts[0])
+    samples = falling[falling > starts[0]][:count]
+    if len(samples) < count:
+        raise MeasureError("the run ends before the chain is shifted out")
+    return [[int(value_at(time, signal, when) > 0.5 * value_at(time, rail, when)) for when in samples]
+            for signal in signals]
+
+
+def binary(levels):
+    value = 0
+    for level in levels:
+        value = 2 * value + level
+    return value
 
 
 def testmode_figures(table):
-    """Loopback errors read on the scan pins, the bits the checker compared, and the release."""
+    """Release, and the error and check counts read on the scan pins behind which the
+    pattern shifted in on scan_in must come back; without the pattern no count stands."""
+    missing = [name for name in SCAN_NETS if name not in table]
+    if missing:
+        raise MeasureError(f"the run lacks {', '.join(missing)}")
     time = table["time"]
     rail = table["vrail"]
-    clock = table["clk"]
-    release = release_time(time, table["rail_ok"], rail)
-    count, scan_start = scan_count(time, clock, table["scan_en"], table["scan_out"], rail)
-    _, falling = clock_edges(time, clock)
-    after = falling[falling > release]
-    checked = after[SYNC_EDGES + WARM_UP_CAPTURES:]
-    return {
-        "release_ns": release * 1e9,
-        "bit_errors": count,
-        "bits": max(0, int(np.count_nonzero(checked < scan_start)) - PIPELINE_EDGES),
-    }
+    figures = {"release_ns": release_time(time, table["rail_ok"], rail) * 1e9}
+    try:
+        read, driven = scan_levels(time, table["clk"], table["scan_en"], rail,
+                                   (table["scan_out"], table["scan_in"]), 2 * COUNT_BITS + PATTERN_BITS)
+    except MeasureError as error:
+        raise MeasureError(str(error), figures) from error
+
+    # a pattern of one level cannot tell a shifting chain from a stuck one, nor a
+    # palindrome the bit order
+    pattern = driven[:PATTERN_BITS]
+    if len(set(pattern)) < 2 or pattern == pattern[::-1]:
+        raise MeasureError(f"scan_in drives {pattern}, which cannot show the chain shifting", figures)
+    returned = read[2 * COUNT_BITS:]
+    figures["pattern_errors"] = sum(int(back != sent) for back, sent in zip(returned, pattern))
+    if figures["pattern_errors"]:
+        raise MeasureError(f"the pattern {pattern} shifted in on scan_in came back as {returned}", figures)
+
+    figures["bit_errors"] = binary(read[:COUNT_BITS])
+    figures["bits"] = binary(read[COUNT_BITS:2 * COUNT_BITS])
+    return figures

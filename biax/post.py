@@ -4,12 +4,18 @@ import os
 import sys
 from pathlib import Path
 
-from biax.measure import MeasureError, read_table, stream_figures, testmode_figures
+from biax.disturbance import gap_figures
+from biax.measure import (RECTIFIER_DEVICES, MeasureError, read_table, stream_figures,
+                          testmode_figures)
+
+RECEIVER = ("vrail", "vrect", "rail_ok", "clk", "dout")
+RECTIFIER = tuple(sorted({name for terminals in RECTIFIER_DEVICES.values() for name in terminals
+                          if name and name not in RECEIVER}))
 
 BENCHES = {
-    "stream": (stream_figures, ("vrail", "vrect", "rail_ok", "clk", "dout", "rxp", "rxn",
-                                "ngate_p", "ngate_n", "pgate_p", "pgate_n")),
-    "testmode": (testmode_figures, ("vrail", "rail_ok", "clk", "scan_en", "scan_out")),
+    "stream": (stream_figures, RECEIVER + RECTIFIER),
+    "testmode": (testmode_figures, ("vrail", "rail_ok", "clk", "scan_en", "scan_in", "scan_out")),
+    "gap": (gap_figures, RECEIVER + ("vtx",) + RECTIFIER),
 }
 
 

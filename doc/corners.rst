@@ -43,6 +43,12 @@ The locked corners tie each process to one end of the other variables: slow devi
      - 1.80
      - typical
      - NMOS and PMOS skewed against each other, for the offset, the regulator and the input hold
+   * - sf_cold, sf_hot, fs_cold, fs_hot
+     - sf, fs
+     - -40, 85
+     - 1.80
+     - typical
+     - the skewed devices at both temperature ends, for the clamp's level and the rectifier's switch stress
 
 Block benches that have no transmitter take the reservoir, rail and forced-rail levels of the locked corner with the same driver supply: vrect 1.55 V and vrail 1.22 V at 1.62 V, 1.85 and 1.30 V at 1.80 V, and 1.90 and 1.38 V at 1.98 V. The sequence bench scales its link stand-in with the driver supply, so ff_hot_1v62 gets the slow corners' link. The crossings are corners of ``benches/crossed.toml``, which has the same benches and cells as ``signoff/biax_tier.toml`` and rows of its own with the specification's limits. ``make crossed`` runs every bench below at its crossings, one bench at one corner at a time.
 
@@ -656,66 +662,6 @@ Every figure is from one run of the command in its row. The sense-amplifier, tes
      - met
      - ``signoff sim benches/crossed.toml testmode --corner tt_hot``
    * - Clamp
-     - ``startup``
-     - ss_cold_low
-     - clamp_ramp: 1.698 V
-     - met
-     - ``signoff sim benches/crossed.toml startup --corner ss_cold_low``
-   * - Clamp
-     - ``startup``
-     - ff_hot_1v62
-     - clamp_ramp: 1.625 V
-     - met
-     - ``signoff sim benches/crossed.toml startup --corner ff_hot_1v62``
-   * - Clamp
-     - ``startup``
-     - ff_cold_high
-     - clamp_ramp: 1.684 V
-     - met
-     - ``signoff sim benches/crossed.toml startup --corner ff_cold_high``
-   * - Clamp
-     - ``startup``
-     - tt_cold
-     - clamp_ramp: 1.693 V
-     - met
-     - ``signoff sim benches/crossed.toml startup --corner tt_cold``
-   * - Clamp
-     - ``startup``
-     - tt_hot
-     - clamp_ramp: 1.631 V
-     - met
-     - ``signoff sim benches/crossed.toml startup --corner tt_hot``
-   * - Clamp
-     - ``stability``
-     - ss_cold_low
-     - clamp_phase_margin: 48.07 deg
-     - met
-     - ``signoff sim benches/crossed.toml stability --corner ss_cold_low``
-   * - Clamp
-     - ``stability``
-     - ff_hot_1v62
-     - clamp_phase_margin: 56.42 deg
-     - met
-     - ``signoff sim benches/crossed.toml stability --corner ff_hot_1v62``
-   * - Clamp
-     - ``stability``
-     - ff_cold_high
-     - clamp_phase_margin: 52.56 deg
-     - met
-     - ``signoff sim benches/crossed.toml stability --corner ff_cold_high``
-   * - Clamp
-     - ``stability``
-     - tt_cold
-     - clamp_phase_margin: 49.35 deg
-     - met
-     - ``signoff sim benches/crossed.toml stability --corner tt_cold``
-   * - Clamp
-     - ``stability``
-     - tt_hot
-     - clamp_phase_margin: 55.31 deg
-     - met
-     - ``signoff sim benches/crossed.toml stability --corner tt_hot``
-   * - Clamp
      - ``regulation``
      - ss_cold_low
      - clamp_mismatch: 1.653 to 1.667 V, mean less and plus 3 sigma of 30 seeds
@@ -760,145 +706,371 @@ Every figure is from one run of the command in its row. The sense-amplifier, tes
    * - Rectifier
      - ``rectifier``
      - ss_cold_low
-     - rect_stress_block: 1.791 V
+     - rect_stress_block: 1.850 V
      - met
      - ``signoff sim benches/crossed.toml rectifier --corner ss_cold_low``
    * - Rectifier
      - ``rectifier``
      - ss_cold_low
-     - rect_idle: 2.671 uA
+     - rect_peak_block: 1.666 V
      - met
      - ``signoff sim benches/crossed.toml rectifier --corner ss_cold_low``
    * - Rectifier
      - ``rectifier``
      - ss_cold_low
-     - rect_idle_swing: 2.995e-10 mV
+     - rect_idle: 2.609 uA
+     - met
+     - ``signoff sim benches/crossed.toml rectifier --corner ss_cold_low``
+   * - Rectifier
+     - ``rectifier``
+     - ss_cold_low
+     - rect_idle_swing: 3.21e-10 mV
      - met
      - ``signoff sim benches/crossed.toml rectifier --corner ss_cold_low``
    * - Rectifier
      - ``rectifier``
      - ff_hot_1v62
-     - rect_stress_block: 1.859 V
+     - rect_stress_block: 1.796 V
      - met
      - ``signoff sim benches/crossed.toml rectifier --corner ff_hot_1v62``
    * - Rectifier
      - ``rectifier``
      - ff_hot_1v62
-     - rect_idle: 3.141 uA
+     - rect_peak_block: 1.571 V
      - met
      - ``signoff sim benches/crossed.toml rectifier --corner ff_hot_1v62``
    * - Rectifier
      - ``rectifier``
      - ff_hot_1v62
-     - rect_idle_swing: 2.66e-09 mV
+     - rect_idle: 3.061 uA
+     - met
+     - ``signoff sim benches/crossed.toml rectifier --corner ff_hot_1v62``
+   * - Rectifier
+     - ``rectifier``
+     - ff_hot_1v62
+     - rect_idle_swing: 3.12e-09 mV
      - met
      - ``signoff sim benches/crossed.toml rectifier --corner ff_hot_1v62``
    * - Rectifier
      - ``rectifier``
      - ff_cold_high
-     - rect_stress_block: 1.932 V
+     - rect_stress_block: 2.006 V
+     - missed
+     - ``signoff sim benches/crossed.toml rectifier --corner ff_cold_high``
+   * - Rectifier
+     - ``rectifier``
+     - ff_cold_high
+     - rect_peak_block: 1.701 V
      - met
      - ``signoff sim benches/crossed.toml rectifier --corner ff_cold_high``
    * - Rectifier
      - ``rectifier``
      - ff_cold_high
-     - rect_idle: 1.76 uA
+     - rect_idle: 1.718 uA
      - met
      - ``signoff sim benches/crossed.toml rectifier --corner ff_cold_high``
    * - Rectifier
      - ``rectifier``
      - ff_cold_high
-     - rect_idle_swing: 2.164e-08 mV
+     - rect_idle_swing: 3.24e-08 mV
      - met
      - ``signoff sim benches/crossed.toml rectifier --corner ff_cold_high``
    * - Rectifier
      - ``rectifier``
      - tt_cold
-     - rect_stress_block: 1.819 V
+     - rect_stress_block: 1.907 V
      - met
      - ``signoff sim benches/crossed.toml rectifier --corner tt_cold``
    * - Rectifier
      - ``rectifier``
      - tt_cold
-     - rect_idle: 2.108 uA
+     - rect_peak_block: 1.681 V
      - met
      - ``signoff sim benches/crossed.toml rectifier --corner tt_cold``
    * - Rectifier
      - ``rectifier``
      - tt_cold
-     - rect_idle_swing: 8.888e-10 mV
+     - rect_idle: 2.059 uA
+     - met
+     - ``signoff sim benches/crossed.toml rectifier --corner tt_cold``
+   * - Rectifier
+     - ``rectifier``
+     - tt_cold
+     - rect_idle_swing: 2.56e-10 mV
      - met
      - ``signoff sim benches/crossed.toml rectifier --corner tt_cold``
    * - Rectifier
      - ``rectifier``
      - tt_hot
-     - rect_stress_block: 1.892 V
+     - rect_stress_block: 1.855 V
      - met
      - ``signoff sim benches/crossed.toml rectifier --corner tt_hot``
    * - Rectifier
      - ``rectifier``
      - tt_hot
-     - rect_idle: 3.839 uA
+     - rect_peak_block: 1.597 V
      - met
      - ``signoff sim benches/crossed.toml rectifier --corner tt_hot``
    * - Rectifier
      - ``rectifier``
      - tt_hot
-     - rect_idle_swing: 1.212e-09 mV
+     - rect_idle: 3.746 uA
      - met
      - ``signoff sim benches/crossed.toml rectifier --corner tt_hot``
+   * - Rectifier
+     - ``rectifier``
+     - tt_hot
+     - rect_idle_swing: 1.69e-09 mV
+     - met
+     - ``signoff sim benches/crossed.toml rectifier --corner tt_hot``
+   * - Rectifier
+     - ``rectifier``
+     - sf_cold
+     - rect_stress_block: 1.997 V
+     - missed
+     - ``signoff sim benches/crossed.toml rectifier --corner sf_cold``
+   * - Rectifier
+     - ``rectifier``
+     - sf_cold
+     - rect_peak_block: 1.733 V
+     - met
+     - ``signoff sim benches/crossed.toml rectifier --corner sf_cold``
+   * - Rectifier
+     - ``rectifier``
+     - sf_cold
+     - rect_idle: 1.947 uA
+     - met
+     - ``signoff sim benches/crossed.toml rectifier --corner sf_cold``
+   * - Rectifier
+     - ``rectifier``
+     - sf_cold
+     - rect_idle_swing: 1.86e-09 mV
+     - met
+     - ``signoff sim benches/crossed.toml rectifier --corner sf_cold``
+   * - Rectifier
+     - ``rectifier``
+     - sf_hot
+     - rect_stress_block: 1.916 V
+     - met
+     - ``signoff sim benches/crossed.toml rectifier --corner sf_hot``
+   * - Rectifier
+     - ``rectifier``
+     - sf_hot
+     - rect_peak_block: 1.645 V
+     - met
+     - ``signoff sim benches/crossed.toml rectifier --corner sf_hot``
+   * - Rectifier
+     - ``rectifier``
+     - sf_hot
+     - rect_idle: 3.440 uA
+     - met
+     - ``signoff sim benches/crossed.toml rectifier --corner sf_hot``
+   * - Rectifier
+     - ``rectifier``
+     - sf_hot
+     - rect_idle_swing: 5.87e-10 mV
+     - met
+     - ``signoff sim benches/crossed.toml rectifier --corner sf_hot``
+   * - Rectifier
+     - ``rectifier``
+     - fs_cold
+     - rect_stress_block: 1.846 V
+     - met
+     - ``signoff sim benches/crossed.toml rectifier --corner fs_cold``
+   * - Rectifier
+     - ``rectifier``
+     - fs_cold
+     - rect_peak_block: 1.628 V
+     - met
+     - ``signoff sim benches/crossed.toml rectifier --corner fs_cold``
+   * - Rectifier
+     - ``rectifier``
+     - fs_cold
+     - rect_idle: 2.210 uA
+     - met
+     - ``signoff sim benches/crossed.toml rectifier --corner fs_cold``
+   * - Rectifier
+     - ``rectifier``
+     - fs_cold
+     - rect_idle_swing: 1.49e-09 mV
+     - met
+     - ``signoff sim benches/crossed.toml rectifier --corner fs_cold``
+   * - Rectifier
+     - ``rectifier``
+     - fs_hot
+     - rect_stress_block: 1.864 V
+     - met
+     - ``signoff sim benches/crossed.toml rectifier --corner fs_hot``
+   * - Rectifier
+     - ``rectifier``
+     - fs_hot
+     - rect_peak_block: 1.640 V
+     - met
+     - ``signoff sim benches/crossed.toml rectifier --corner fs_hot``
+   * - Rectifier
+     - ``rectifier``
+     - fs_hot
+     - rect_idle: 4.125 uA
+     - met
+     - ``signoff sim benches/crossed.toml rectifier --corner fs_hot``
+   * - Rectifier
+     - ``rectifier``
+     - fs_hot
+     - rect_idle_swing: 2.93e-09 mV
+     - met
+     - ``signoff sim benches/crossed.toml rectifier --corner fs_hot``
+   * - Clamp
+     - ``startup``
+     - ss_cold_low
+     - clamp_ramp: 1.738 V
+     - met
+     - ``signoff sim benches/crossed.toml startup --corner ss_cold_low``
+   * - Clamp
+     - ``startup``
+     - ff_hot_1v62
+     - clamp_ramp: 1.667 V
+     - met
+     - ``signoff sim benches/crossed.toml startup --corner ff_hot_1v62``
+   * - Clamp
+     - ``startup``
+     - ff_cold_high
+     - clamp_ramp: 1.717 V
+     - met
+     - ``signoff sim benches/crossed.toml startup --corner ff_cold_high``
+   * - Clamp
+     - ``startup``
+     - tt_cold
+     - clamp_ramp: 1.730 V
+     - met
+     - ``signoff sim benches/crossed.toml startup --corner tt_cold``
+   * - Clamp
+     - ``startup``
+     - tt_hot
+     - clamp_ramp: 1.681 V
+     - met
+     - ``signoff sim benches/crossed.toml startup --corner tt_hot``
+   * - Clamp
+     - ``stability``
+     - ss_cold_low
+     - clamp_phase_margin: 55.62 deg
+     - met
+     - ``signoff sim benches/crossed.toml stability --corner ss_cold_low``
+   * - Clamp
+     - ``stability``
+     - ff_hot_1v62
+     - clamp_phase_margin: 59.79 deg
+     - met
+     - ``signoff sim benches/crossed.toml stability --corner ff_hot_1v62``
+   * - Clamp
+     - ``stability``
+     - ff_cold_high
+     - clamp_phase_margin: 52.32 deg
+     - met
+     - ``signoff sim benches/crossed.toml stability --corner ff_cold_high``
+   * - Clamp
+     - ``stability``
+     - tt_cold
+     - clamp_phase_margin: 54.83 deg
+     - met
+     - ``signoff sim benches/crossed.toml stability --corner tt_cold``
+   * - Clamp
+     - ``stability``
+     - tt_hot
+     - clamp_phase_margin: 60.72 deg
+     - met
+     - ``signoff sim benches/crossed.toml stability --corner tt_hot``
 
-The whole receiver was also run once at ff_hot_1v62, the crossing whose link is slowest to start, because its rectifier takes 125 ns to bring the reservoir to 1.5 V against the 0.68 mA sink (``signoff sim benches/crossed.toml stream --corner ff_hot_1v62``).
+The whole receiver was run at ff_hot_1v62, the crossing whose link is slowest to start, at ff_cold_high, the strongest link, and at sf and fs at both temperature ends, each with ``signoff sim benches/crossed.toml stream --corner CROSSING``. The switch stress is read at each switch's own terminals, inside its contact and strap resistance.
 
 .. list-table::
    :header-rows: 1
-   :widths: 40 20 20 20
+   :widths: 30 10 10 10 10 10 10 12
 
    * - Figure
      - ff_hot_1v62
+     - ff_cold_high
+     - sf_cold
+     - sf_hot
+     - fs_cold
+     - fs_hot
      - Limit
-     - Verdict
    * - Carrier-on to reset release (ns)
-     - 147.9
+     - 135.8
+     - 121.2
+     - 111.1
+     - 132.9
+     - 156.8
+     - 160.3
      - at most 300
-     - met
    * - Rail minimum after release (V)
-     - 1.270
+     - 1.277
+     - 1.250
+     - 1.208
+     - 1.257
+     - 1.287
+     - 1.280
      - at least 1.22
-     - met
    * - Rail maximum after release (V)
-     - 1.366
+     - 1.346
+     - 1.354
+     - 1.365
+     - 1.355
+     - 1.335
+     - 1.358
      - at most 1.38
-     - met
    * - Bit errors in bits compared
-     - 0 in 172
+     - 0 in 175
+     - 0 in 179
+     - 0 in 181
+     - 0 in 176
+     - 0 in 170
+     - 0 in 169
      - 0 in at least 127
-     - met
-   * - First bit after release correct
-     - 1
-     - 1
-     - met
    * - Rectifier peak from carrier-on (V)
-     - 1.667
+     - 1.634
+     - 1.694
+     - 1.733
+     - 1.646
+     - 1.624
+     - 1.647
      - at most 1.95
-     - met
    * - Rectifier switch stress (V)
-     - 1.900
+     - 1.845
+     - 1.992
+     - 1.990
+     - 1.907
+     - 1.836
+     - 1.884
      - at most 1.95
-     - met
-   * - Reservoir minimum and average after release (V)
-     - 1.460 and 1.589
-     - 
+   * - Reservoir minimum after release (V)
+     - 1.465
+     - 1.565
+     - 1.633
+     - 1.539
+     - 1.524
+     - 1.444
+     - at least 1.45
+   * - Reservoir average after release (V)
+     - 1.560
+     - 1.635
+     - 1.702
+     - 1.612
+     - 1.580
+     - 1.558
      - printed
 
 Findings
 --------
 
-Every row is met at every crossing it was run at. The first pass of these runs missed the rectifier's switch stress at the two hot crossings with the 1.62 V and 1.80 V drivers (1.985 V at ff_hot_1v62 and 1.975 V at tt_hot in its own bench, 2.009 V in the stream at ff_hot_1v62), because nbias follows the switch threshold down when hot and the coupled NMOS gate swung to -0.23 V. NMOS followers from the reservoir with their gates on nbias now hold each switch gate's low end, and the same cases read 1.859 V, 1.892 V and 1.900 V. The thinnest margins at the crossings are the rectifier bench's stress at ff_cold_high, 1.932 V, the reset margin at ss_cold_low, 0.037 V at its worst seed, and the stream's reservoir minimum at ff_hot_1v62, 1.460 V against the 1.45 V of the locked corners' row.
+The rectifier now carries the resistance of two contact columns and of its planned straps, its stress case holds the reservoir with the shunt clamp at the clamp's own level, and the clamp's trim runs only while the shunt conducts and is held at zero while rail_up is low. Two cold crossings miss the rectifier's switch stress. At ff_cold_high the clamp sinks the link's whole 5.4 mA in the rectifier bench, the reservoir rides 1.58 to 1.68 V at the top of the clamp's proportional band for -40 C, and a PMOS path drops 0.285 V at the 25 mA peaks, so the off NMOS sees 2.006 V in the rectifier bench and 1.992 V in the stream. At sf_cold the slow NMOS devices of the clamp's detector path raise its level to about 1.70 V, and the stress reads 1.997 V in the rectifier bench and 1.990 V in the stream. Both need a cold level about 70 mV lower at full shunt current, which the level's present fall of about 0.7 mV/K cannot give without taking the reservoir at ss_hot and the quiescent hold at tt below their limits, so both are open.
+
+The stream at fs_hot leaves the reservoir at 1.444 V after release, under the 1.45 V of the locked corners' row, because the fast NMOS devices put the clamp's untrimmed level for 85 C lowest there and the trim is held until release. The stream at sf_cold releases with the rail at 1.208 V, under the 1.22 V window, because the reset trips while the rail is still rising with the reservoir at 1.69 V, which is the reset's timing rather than the power path's.
+
+In an earlier round the first pass of these runs missed the rectifier's switch stress at the two hot crossings with the 1.62 V and 1.80 V drivers (1.985 V at ff_hot_1v62 and 1.975 V at tt_hot in its own bench, 2.009 V in the stream at ff_hot_1v62), because nbias follows the switch threshold down when hot and the coupled NMOS gate swung to -0.23 V. NMOS followers from the reservoir with their gates on nbias now hold each switch gate's low end, and the same cases read 1.859 V, 1.892 V and 1.900 V. The thinnest margins at the crossings are the rectifier bench's stress at ff_cold_high, 1.932 V, the reset margin at ss_cold_low, 0.037 V at its worst seed, and the stream's reservoir minimum at ff_hot_1v62, 1.460 V against the 1.45 V of the locked corners' row.
 
 One crossing changed the reset. With a rising threshold of 1.15 V and a release delay set by a device current, ff_hot_1v62 released with the rail at 1.204 V, because the weak link leaves the rail approaching its level slowly while the fast devices shorten the delay to 12 ns. The rising threshold is now 1.23 V, so the rail is inside its window when the comparator trips, and the figures above are from that reset.
 
 Circuits as run
 ---------------
 
-Every figure above is from the circuits of the commit that carries this document: the rectifier with its gate floors, the clamp with its wide follower, the regulator with its 3 um tail, the 12 um receive tuning, the transmitter with its faster buffers and the drawn sense-amplifier core with its faster precharge, which ``benches/crossed.toml`` names as ``signoff/biax_tier.toml`` does. ``quiescent`` and ``power`` were not run at the crossings, and ``stream`` only at ff_hot_1v62. The ``testmode`` rows were run again after the logic was retimed (its injection launched on the rising edge and its check and counter pipelined), which takes two fewer checks into the count read out, and their other figures did not change.
+The rectifier, clamp and stream rows are from the circuits of the commit that carries this document: the rectifier with its contact and strap resistance, its gate floors on a tap above nbias and its PMOS bias tapped about 0.25 V below its reference, and the clamp with its regular-threshold follower, its 30 um detector and its trim gated by the shunt's conduction and held while rail_up is low. The stream rows hold the reset with its dropout detector and the drawn core's extracted netlist. The regulator, reset, sequence, sense-amplifier, test-mode and offset rows, and the clamp's regulation rows, are from the circuits before that change: the rectifier with its gate floors, the clamp with its wide follower, the regulator with its 3 um tail, the 12 um receive tuning, the transmitter with its faster buffers and the drawn sense-amplifier core with its faster precharge, which ``benches/crossed.toml`` names as ``signoff/biax_tier.toml`` does. ``quiescent`` and ``power`` were not run at the crossings. The ``testmode`` rows were run again after the logic was retimed (its injection launched on the rising edge and its check and counter pipelined), which takes two fewer checks into the count read out, and their other figures did not change.

@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was checked before design against concrete cases worked through its equations, at the worst corner and with real loads, with nothing simulated. Sixteen findings (R1 to R16) changed the plan. A second reading of the plan and the specification gave five more cases (S1 to S5). The first whole-receiver runs gave four more (R17 to R20), found by reading the waveforms of ``stream`` at each corner and by rerunning the rectifier's bench with the transmitter's legs scaled, and a review of the plan as revised for them gave three (R21 to R23). The first run of the stock flow on the logic gave three more (T1 to T3), found in its timing reports at the slow and fast Liberty corners, and the logic was retimed for them. The table gives each failing case, its severity, the fix taken in the design, and the run in this project that covers it. A run named here is a bench of ``signoff/biax_tier.toml`` unless stated otherwise.
+The plan was checked before design against concrete cases worked through its equations, at the worst corner and with real loads, with nothing simulated. Sixteen findings (R1 to R16) changed the plan. A second reading of the plan and the specification gave five more cases (S1 to S5). The first whole-receiver runs gave four more (R17 to R20), found by reading the waveforms of ``stream`` at each corner and by rerunning the rectifier's bench with the transmitter's legs scaled, and a review of the plan as revised for them gave three (R21 to R23). The first run of the stock flow on the logic gave three more (T1 to T3), found in its timing reports at the slow and fast Liberty corners, and the logic was retimed for them. The table gives each failing case, its severity, the fix taken in the design, and the run in this project that covers it. A run named here is a bench of ``signoff/biax_tier.toml`` unless stated otherwise. A review of the signed-off receiver against a disturbed link and a fast, hot corner gave thirteen more (R24 to R27 and R34 to R36 from waveforms of ``stream`` and scratch benches, R37 to R41 and R43 from a review of the revised plan), which the disturbance work answers. R28 to R33 and R42, on timing margin, the BER and the model, belong to the timing and model work and are not in this table yet.
 
 .. list-table::
    :header-rows: 1
@@ -167,3 +167,68 @@ The plan was checked before design against concrete cases worked through its equ
      - serious
      - DOUT is captured on every falling edge with no multiplexer, and SCAN_OUT is strobed at the next falling edge, as the testmode bench reads it.
      - ``flow`` ``setup_slack_fast_ns`` and ``setup_slack_slow_ns``, ``testmode``
+   * - R24
+     - The regulator did not recover from dropout. With the link weakened after release at ff_cold the rail sagged only to 1.24 V, so RAIL_OK and rail_up stayed high, and on the return the 12 uA tail slewed the pass gate at about 2 mV/ns and the rail reached 1.816 V with RAIL_OK high.
+     - serious
+     - A reservoir detector in the reset takes RAIL_OK and rail_up low once armed, and rail_up low re-arms the regulator's boost and soft start.
+     - ``gap`` at ss_hot and ff_hot (``gap_rail_min``, ``gap_rail_max``, ``gap_rerelease``, ``gap_first_bit``), the gap and weak-spell cases of ``sequence``, ``make gaps``
+   * - R25
+     - The clamp's raise-only trim wound up in any dropout, from 0.24 to 1.30 V in 200 ns, and on the return the reservoir peaked at 1.878 V, which puts the switches near 2.1 V.
+     - serious
+     - The trim integrates only while the shunt conducts and is held at zero while rail_up is low.
+     - ``gap`` ``gap_rect_peak``, ``gap_rect_stress`` and ``gap_return_excess``, weak-spell case of ``sequence``
+   * - R26
+     - The rectifier's stress case held the reservoir at a 1.60 V source, below the clamp's real level at cold and skewed corners, and sf and fs were never run at a temperature end.
+     - serious
+     - The stress case holds the reservoir with the clamp alone, and the crossings gain sf and fs at -40 and 85 C.
+     - ``rectifier`` ``rect_stress_v``, ``make crossed`` (doc/corners.rst)
+   * - R27
+     - With VREF late the reset released with the rail at 1.181 V, and before the rail rose VREF forward-biased the hold switches' sources into the VRAIL well, about 40 uA.
+     - serious
+     - VREF settled before carrier-on is an operating condition. The hold switches sit in an n-well of their own on VREF.
+     - late-VREF case of ``sequence`` (recorded), ``sequence`` ``vref_off_ua`` and ``vref_on_ua`` rows
+   * - R34
+     - No schematic carried the switches' contact and strap resistance, which adds 24 to 32 mV or more to the stress at the 15 to 20 mA peaks.
+     - serious
+     - The rectifier's schematic carries two contact columns (0.84 and 0.78 ohm a PMOS drain and source, 0.32 and 0.29 ohm an NMOS one) and the planned straps, and the clamp's shunt its own; stress is read inside them.
+     - ``stream`` ``rect_stress``, ``rectifier`` ``rect_stress_block``, ``gap`` ``gap_rect_stress``
+   * - R35
+     - The loopback rows could not fail: SCAN_IN was tied low, the chain reset to zero and the bits were counted from clock edges.
+     - serious
+     - ``testmode`` shifts a pattern in on SCAN_IN that must come back behind the error count and a count of checked bits kept by the logic. A planted fault wires INJ_N to INJ_P.
+     - ``testmode`` (``loopback_errors``, ``loopback_bits``, ``loopback_pattern``), fault ``injection_common_mode``
+   * - R36
+     - No locked corner was fast and hot. ``stream`` at ff, 85 C with a 1.98 V driver gave 1.962 V of switch stress.
+     - serious
+     - A fifth locked corner, ff_hot.
+     - every row at ff_hot
+   * - R37
+     - No threshold on the regulator's gate drive separates dropout from normal operation.
+     - serious
+     - Loss of the rail is taken from a VRECT tap against VREF at about 1.41 V with hysteresis, armed once RAIL_OK is high and ignored in test mode.
+     - ``gap`` ``gap_rail_min`` at ss_hot and ff_hot, ``stream`` ``release``
+   * - R38
+     - An upper reset threshold of 1.35 V as a window would hold RAIL_OK low in test mode and cut signed-off streams, and a tap on the untripped divider reads 1.229 V.
+     - serious
+     - The upper threshold only withholds release, is ignored while TEST_EN is high, and is tapped on the divider as it stands before release.
+     - ``testmode`` at every corner, overshoot case of ``sequence``
+   * - R39
+     - A trim held through a dropout makes the return higher than the first start, near 1.95 V of stress at ff_hot.
+     - serious
+     - The trim is held at zero while rail_up is low, so every start is caught untrimmed.
+     - ``gap`` ``gap_return_excess`` and ``gap_rect_stress``
+   * - R40
+     - A 0.5 ohm switch path is out of reach; two contact columns give 1.6 and 0.6 ohm.
+     - serious
+     - Two columns and their resistance in the schematic, with the margin found in the clamp's level over temperature.
+     - ``rectifier`` and ``stream`` at every corner and crossing (doc/corners.rst)
+   * - R41
+     - A fifth corner, gaps and misalignment runs would take CI past 240 core-minutes.
+     - serious
+     - The 40 ns gap runs in CI at ss_hot and ff_hot only, longer gaps in ``make gaps``, whole-receiver benches first, and CI prints each run's time.
+     - ``.ci/run`` bench times
+   * - R43
+     - The fifth corner had no model-agreement row or goal, and the offset row listed four corners.
+     - minor
+     - Both are in the lock.
+     - ``model`` and ``offset`` at ff_hot

@@ -32,6 +32,12 @@ NMOS_Y = 35.6
 TRACK_PITCH = 0.6
 TRACK_START = 3.9
 
+# a pmos strip on a well of its own keeps this much diffusion-to-diffusion space from
+# its neighbours: the wells' enclosure of the diffusion on both sides and their spacing
+WELL_ENCLOSURE = 0.3
+WELL_SPACING = 1.27
+WELL_GAP = 2 * WELL_ENCLOSURE + WELL_SPACING
+
 # ground shields around the inputs and on both sides of each drain and latch node, so that the two nets
 # of a pair see the same neighbours and the latch does not regenerate against its own coupling
 TRACK_ORDER = ["vss", "inp", "inn", "vss", "drain_p", "vss", "drain_n", "vss", "latch_p", "vss", "latch_n", "vss",
@@ -100,6 +106,8 @@ class Row:
         self.lvt_spans = []
         self.std_spans = []
         self.spans = []
+        self.islands = []
+        self.well = None
         self.rail = "vss" if kind == "n" else "vrail"
         self.reach = 0.475 if kind == "n" else 0.72
         self.height = 3.0
@@ -120,11 +128,12 @@ class Row:
             return max(0.6 - length, 0.58 - length, 0.25)
         return max(0.4, 2 * self.reach - min(neighbours))
 
-    def strip(self, x0, width, items, lvt=False):
+    def strip(self, x0, width, items, lvt=False, well=None):
         canvas = self.canvas
         y0 = self.y0
         x = x0
         total = self.strip_width(items)
+        self.well = well
         canvas.box("diff", x0, y0, x0 + total, y0 + width)
         heads = []
         for index, item in enumerate(items):
@@ -142,6 +151,9 @@ class Row:
         canvas.box("npc", heads[0] - 0.285, head_y - 0.185, heads[-1] + 0.285, head_y + 0.185)
         (self.lvt_spans if lvt else self.std_spans).append((x0, x0 + total, width))
         self.spans.append((x0, x0 + total, width))
+        if well is not None:
+            self.islands.append((x0, x0 + total, well))
+        self.well = None
         return total
 
     def head_y(self, width):
@@ -181,6 +193,10 @@ class Row:
                 top = y0 + self.height + 0.9
             canvas.box("li", x - 0.115, bottom, x + 0.115, top)
             return
+
+        # the net of a well of its own reaches that well's tap too
+        if net == self.well:
+            canvas.box("li", x - 0.115, bottom, x + 0.115, y0 + self.height + 0.9)
         canvas.box("li", x - 0.115, bottom, x + 0.115, top)
         if net in LOCAL:
             return
@@ -196,7 +212,13 @@ class Row:
         if self.kind == "n":
             canvas.box("nsdm", left, y0 - 0.3, right, y0 + self.height + 0.3)
             return
-        canvas.box("nwell", left - 0.3, y0 - 0.75, right + 0.3, y0 + self.height + 1.35)
+        low, high = y0 - 0.75, y0 + self.height + 1.35
+        edge = left - 0.3
+        for start, end, _ in sorted(self.islands):
+            canvas.box("nwell", edge, low, start - WELL_ENCLOSURE - WELL_SPACING, high)
+            canvas.box("nwell", start - WELL_ENCLOSURE, low, end + WELL_ENCLOSURE, high)
+            edge = end + WELL_ENCLOSURE + WELL_SPACING
+        canvas.box("nwell", edge, low, right + 0.3, high)
         canvas.box("psdm", left, y0 - 0.3, right, y0 + self.height + 0.35)
         if self.lvt_spans:
             canvas.box("lvtn", min(s[0] for s in self.lvt_spans) - 0.45, y0 - 0.65,
@@ -209,15 +231,27 @@ class Row:
         else:
             top = self.y0 + self.height
             low, high, implant = top + 0.6, top + 1.0, ("nsdm", top + 0.35, top + 1.25)
-        canvas.box("tap", left, low, right, high)
         canvas.box(implant[0], left - 0.15, implant[1], right + 0.15, implant[2])
-        canvas.box("li", left, low, right, high)
         canvas.box("met1", left - 0.1, low - 0.05, right + 0.1, high + 0.05)
-        x = left + 0.3
-        while x < right - 0.3:
-            canvas.centred("licon", x, (low + high) / 2, 0.17, 0.17)
-            canvas.centred("mcon", x, (low + high) / 2, 0.17, 0.17)
-            x += 0.5
+
+        # the rail's tap stops short of each well of its own, which gets a tap
+        # without contacts to the rail's metal above it
+        segments = []
+        edge = left
+        for start, end, _ in sorted(self.islands):
+            segments.append((edge, start - WELL_ENCLOSURE - WELL_SPACING - 0.3, True))
+            segments.append((start, end, False))
+            edge = end + WELL_ENCLOSURE + WELL_SPACING + 0.3
+        segments.append((edge, right, True))
+        for start, end, rail in segments:
+            canvas.box("tap", start, low, end, high)
+            canvas.box("li", start, low, end, high)
+            x = start + 0.3
+            while x < end - 0.3 + 1e-6:
+                canvas.centred("licon", x, (low + high) / 2, 0.17, 0.17)
+                if rail:
+                    canvas.centred("mcon", x, (low + high) / 2, 0.17, 0.17)
+                x += 0.5
         return (low + high) / 2
 
 
@@ -229,13 +263,21 @@ def place(row, groups):
     def width_of(group):
         return row.strip_width(group[1])
 
+    def well(group):
+        return group[3] if len(group) > 3 else None
+
+    def gap(first, second):
+        if well(first) != well(second):
+            return WELL_GAP
+        return gap_type if first[2] != second[2] else gap_std
+
     def run(group_list, start):
         x = start
         previous = None
         for group in group_list:
             if previous is not None:
-                x += gap_type if previous[2] != group[2] else gap_std
-            x += row.strip(x, group[0], group[1], lvt=group[2])
+                x += gap(previous, group)
+            x += row.strip(x, group[0], group[1], lvt=group[2], well=well(group))
             previous = group
         return x
 
@@ -244,7 +286,7 @@ def place(row, groups):
         previous = None
         for group in group_list:
             if previous is not None:
-                total += gap_type if previous[2] != group[2] else gap_std
+                total += gap(previous, group)
             total += width_of(group)
             previous = group
         return total
@@ -252,10 +294,8 @@ def place(row, groups):
     core_start = AXIS - measure(core) / 2
     run(core, core_start)
     left_width = measure(left)
-    gap_left = gap_type if left[-1][2] != core[0][2] else gap_std
-    run(left, core_start - gap_left - left_width)
-    gap_right = gap_type if right[0][2] != core[-1][2] else gap_std
-    run(right, core_start + measure(core) + gap_right)
+    run(left, core_start - gap(left[-1], core[0]) - left_width)
+    run(right, core_start + measure(core) + gap(core[-1], right[0]))
 
 
 def mirrored(items, swap):
@@ -303,7 +343,7 @@ def transistors(canvas):
     clock_b = [["clock", ("clock_b", 0.35), "vrail"], 3.0]
     hold = ["hold_p", ("rail_ok", 0.35), "vref", ("rail_ok", 0.35), "hold_n"]
     core = [(set_p[1], set_p[0], True), (latch_p[1], latch_p[0], True), (precharge[1], precharge[0], True),
-            (clock_b[1], clock_b[0], True), (1.0, hold, True),
+            (clock_b[1], clock_b[0], True), (1.0, hold, True, "vref"),
             (clock_b[1], mirrored(clock_b[0], SWAP), True), (precharge[1], mirrored(precharge[0], SWAP), True),
             (latch_p[1], mirrored(latch_p[0], SWAP), True), (set_p[1], mirrored(set_p[0], SWAP), True)]
     clock_p = [(2.0, ["clock_b", ("clk", 0.35), "vrail"], True)]

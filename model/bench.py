@@ -87,7 +87,7 @@ def por_fields(slopes):
     for index, slope in enumerate(slopes):
         end = POR_START_S + 0.35 / slope
         ramps += [f"vramp{index} ramp{index} 0 pwl(0 0 {POR_START_S * 1e9:g}n 1.0 {end * 1e9:.3f}n 1.35)",
-                  f"xpor{index} ramp{index} vref 0 ok{index} up{index} por",
+                  f"xpor{index} ramp{index} ramp{index} vref 0 ramp{index} ok{index} up{index} rearm{index} por",
                   f"c3por{index} ok{index} 0 15f"]
         saves += [f"ramp{index}", f"ok{index}", f"xpor{index}.tripped"]
         measures += [f"let tripped{index} = v(xpor{index}.tripped)"]

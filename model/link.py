@@ -78,7 +78,7 @@ def link_fields(amplifier_farad, amplifier_ohm):
         "xtxstart starting vtx rxpstart rxnstart 0 tx_link",
         "xreceivestart rxpstart rxnstart 0 receive_side",
         "xrectifierstart rxpstart rxnstart rectstart 0 rectifier",
-        "xclampstart rectstart vref 0 rectstart clamp",
+        "xclampstart rectstart vref 0 rectstart 0 clamp",
         "vsinkmeter rectstart sink 0",
         "xsink sink sinkgate 0 0 sky130_fd_pr__nfet_01v8 w=20 l=1 ad=2.9 as=2.9 pd=40.58 ps=40.58",
     ]

@@ -19,8 +19,9 @@ module biax_logic (
 
   // clock gate
   // the kit's integrated gate latches test_en while clk is low, so no clock
-  // pulse is ever cut short
-  sky130_fd_sc_hd__dlclkp_1 clock_gate (
+  // pulse is ever cut short; the strong gate keeps the tree's latency inside the
+  // injector's launch budget at the slow corner
+  sky130_fd_sc_hd__dlclkp_4 clock_gate (
       .CLK (clk),
       .GATE(test_en),
       .GCLK(gated_clk)
@@ -77,8 +78,10 @@ module biax_logic (
   logic [6:0] history;
   logic       predicted;
   logic       all_zero;
-  logic [WarmUpBits-1:0] warm_up;
+  logic [$clog2(WarmUpBits)-1:0] warm_up;
+  logic       warm;
   logic       mismatch;
+  logic       checking;
 
   always_ff @(negedge gated_clk or negedge fall_reset_n) begin
     if (!fall_reset_n) begin
@@ -87,15 +90,19 @@ module biax_logic (
       predicted <= 1'b0;
       all_zero  <= 1'b0;
       warm_up   <= '0;
+      warm      <= 1'b0;
       mismatch  <= 1'b0;
+      checking  <= 1'b0;
     end else begin
       captured  <= dout;
       history   <= {history[5:0], captured};
       predicted <= history[5] ^ history[4];
       all_zero  <= (history[5:0] == 6'd0) && !captured;
-      warm_up   <= {warm_up[WarmUpBits-2:0], 1'b1};
+      if (!warm) warm_up <= warm_up + 1'b1;
+      warm      <= warm || (warm_up == WarmUpBits - 1);
       // a check register of seven zeros never occurs in prbs-7, so a stuck dout counts
-      mismatch  <= warm_up[WarmUpBits-1] && ((captured != predicted) || all_zero);
+      mismatch  <= warm && ((captured != predicted) || all_zero);
+      checking  <= warm;
     end
   end
 
@@ -119,16 +126,35 @@ module biax_logic (
     end
   end
 
-  // scan read-out
-  // a copy of the count shifts out, so the counter itself carries no scan multiplexer
-  logic [7:0] scan_chain;
+  // saturating count of the checks made, built as the error counter is
+  logic [7:0] checks;
+  logic       checks_low_full;
+  logic       checks_saturated;
 
   always_ff @(negedge gated_clk or negedge fall_reset_n) begin
-    if (!fall_reset_n) scan_chain <= 8'd0;
-    else if (scan_en) scan_chain <= {scan_chain[6:0], scan_in};
-    else scan_chain <= errors | {8{saturated}};
+    if (!fall_reset_n) begin
+      checks           <= 8'd0;
+      checks_low_full  <= 1'b0;
+      checks_saturated <= 1'b0;
+    end else if (checking) begin
+      checks[3:0] <= checks[3:0] + 4'd1;
+      if (checks_low_full) checks[7:4] <= checks[7:4] + 4'd1;
+      checks_low_full  <= (checks[3:0] == 4'd14);
+      checks_saturated <= checks_saturated || (checks_low_full && checks[7:4] == 4'd15);
+    end
   end
 
-  assign scan_out = scan_chain[7];
+  // scan read-out
+  // copies of the error count and then the check count shift out, so the counters
+  // themselves carry no scan multiplexer; scan_in follows them out of the chain
+  logic [15:0] scan_chain;
+
+  always_ff @(negedge gated_clk or negedge fall_reset_n) begin
+    if (!fall_reset_n) scan_chain <= 16'd0;
+    else if (scan_en) scan_chain <= {scan_chain[14:0], scan_in};
+    else scan_chain <= {errors | {8{saturated}}, checks | {8{checks_saturated}}};
+  end
+
+  assign scan_out = scan_chain[15];
 
 endmodule

@@ -5,7 +5,7 @@ xm1 nbias nbias vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 
 xm2 pbias nbias source vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xm3 nbias pbias vrect vrect sky130_fd_pr__pfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xm4 pbias pbias vrect vrect sky130_fd_pr__pfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xr1 source vss vss sky130_fd_pr__res_high_po w=1 l=70
+xr1 source vss vss sky130_fd_pr__res_high_po w=1 l=140
 
 * start-up
 xm5 kick vss vrect vrect sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20 ad=0.12 as=0.12 pd=1.42 ps=1.42

@@ -5,10 +5,10 @@ xtuning rxp rxn tuning
 
 * power
 xrectifier rxp rxn vrect vss rectifier
-xclamp vrect vref vss vrect clamp
+xclamp vrect vref vss vrect rail_up clamp
 xbias vrect vss nbias bias
-xldo vrect vref vrail vss nbias rail_up vrail ldo
-xpor vrail vref vss rail_ok rail_up por
+xldo vrect vref vrail vss nbias rail_up vrail rearm ldo
+xpor vrail vrect vref vss test_en rail_ok rail_up rearm por
 
 * data
 xsense rxp rxn inp inn clk rail_ok vref dout vrail vss sense_amp
@@ -24,4 +24,5 @@ c5 dout vss 10f
 c6 inj_p vss 5f
 c7 inj_n vss 5f
 c8 vref vss 20f
+c9 rearm vss 10f
 .ends

@@ -12,8 +12,9 @@ xr_bias_n inn vref vss sky130_fd_pr__res_high_po w=0.35 l=1300
 * hold to vref while rail_ok is low
 * 25 kohm against the input load averages the carrier, so the hold opens within a few mv at any phase
 * low-threshold switches, because they see only vref of gate drive
-xm_hold_p hold_p rail_ok vref vrail sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xm_hold_n hold_n rail_ok vref vrail sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* their well is vref, because on a vrail well their sources would forward-bias into it before the rail rises
+xm_hold_p hold_p rail_ok vref vref sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xm_hold_n hold_n rail_ok vref vref sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xr_hold_p inp hold_p vss sky130_fd_pr__res_high_po w=0.35 l=25
 xr_hold_n inn hold_n vss sky130_fd_pr__res_high_po w=0.35 l=25
 

@@ -61,8 +61,8 @@ def test_core_found_through_an_include():
 
 def test_core_benches_of_the_receiver():
     found = core_benches(Path("signoff/biax_tier.toml"), ROOT)
-    assert {"stream", "testmode", "offset", "holdopen"} <= found
-    assert not found & {"stability", "regulation", "rectifier", "startup", "sequence"}
+    assert {"stream", "gap", "testmode", "offset", "holdopen", "sequence"} <= found
+    assert not found & {"stability", "regulation", "rectifier", "startup"}
 
 
 def test_missing_include_fails():

@@ -9,8 +9,8 @@ from biax.logic_bench import BenchError
 
 ROOT = Path(__file__).resolve().parents[1]
 NETLIST = ROOT / "build/logic/biax_logic.v"
-CASE = re.compile(r"^case (\w+) read (\d+) expected (\d+) checked (\d+) planted (\d+) mismatches (\d+)$")
-FIELDS = ("read", "expected", "checked", "planted", "mismatches")
+CASE = re.compile(r"^case (\w+) read (\d+) (\d+) expected (\d+) (\d+) checked (\d+) planted (\d+) mismatches (\d+)$")
+FIELDS = ("read", "read_checks", "expected", "expected_checks", "checked", "planted", "mismatches")
 
 
 def cases(report):
@@ -43,7 +43,7 @@ def gates(tmp_path_factory):
 
 # parsing
 
-KNOWN = """case clean read 0 expected 0 checked 127 planted 0 mismatches 0
+KNOWN = """case clean read 0 127 expected 0 127 checked 127 planted 0 mismatches 0
 failures = 0
 checks = 9720
 unknown_outputs = 0
@@ -128,6 +128,7 @@ def test_rtl_matches_the_reference(rtl):
     for name, reads in cases(report).items():
         for read in reads:
             assert read["read"] == read["expected"], name
+            assert read["read_checks"] == read["expected_checks"], name
 
 
 def test_gate_netlist_matches_the_reference(gates):
@@ -137,7 +138,9 @@ def test_gate_netlist_matches_the_reference(gates):
     found = cases(report)
     assert {"clean", "stuck_low", "stuck_high", "idle_low", "idle_high", "saturated"} <= set(found)
     assert found["stuck_low"][0]["read"] == 127
+    assert found["stuck_low"][0]["read_checks"] == 127
     assert [read["read"] for read in found["saturated"]] == [255, 255, 255]
+    assert [read["read_checks"] for read in found["saturated"]] == [255, 255, 255]
 
 
 # the reference's own counts, which the bench never types in
@@ -146,6 +149,13 @@ def test_reference_counts(rtl):
     found = cases(rtl[0])
     for name in ("clean", "idle_low", "idle_high", "long", "late"):
         assert found[name][0]["expected"] == 0, name
+
+    # the check count is the checks made, up to 255
+    for name, reads in found.items():
+        for read in reads:
+            if name != "scan" or read is not reads[1]:
+                assert read["expected_checks"] == min(read["checked"], 255), name
+    assert found["clean"][0]["expected_checks"] == 127
     for name in ("stuck_low", "stuck_high"):
         assert found[name][0]["checked"] == 127
         assert found[name][0]["expected"] == 127, name
@@ -164,13 +174,14 @@ def test_reference_counts(rtl):
     # past 255 the count reads 255, also after the counter's own second wrap
     saturated = found["saturated"]
     assert [read["expected"] for read in saturated] == [255, 255, 255]
+    assert [read["expected_checks"] for read in saturated] == [255, 255, 255]
     assert saturated[0]["checked"] == 255
     assert saturated[2]["checked"] > 2 * 256
 
     # the pattern shifted in comes back out, and the count goes on from its own
     # value, with the flip planted during the shift counted
     scans = found["scan"]
-    assert scans[1]["expected"] == 0xA5
+    assert (scans[1]["expected"], scans[1]["expected_checks"]) == (0xA5, 0xC3)
     assert scans[0]["expected"] == 3 * 2
     assert scans[2]["planted"] == 3
     assert scans[2]["expected"] == 3 * scans[2]["planted"]
@@ -183,28 +194,37 @@ def test_planted_errors_at_any_decision_delay(tmp_path, delay_ps):
     assert figures["failures"] == 0
     assert planted["planted"] == 3
     assert planted["read"] == planted["expected"] == 9
+    assert planted["read_checks"] == planted["expected_checks"] == 127
 
 
 # designs with known errors, patched in a scratch copy
 
-CLOCK_GATE = """  sky130_fd_sc_hd__dlclkp_1 clock_gate (
+CLOCK_GATE = """  sky130_fd_sc_hd__dlclkp_4 clock_gate (
       .CLK (clk),
       .GATE(test_en),
       .GCLK(gated_clk)
   );"""
-CHECK = "warm_up[WarmUpBits-1] && ((captured != predicted) || all_zero)"
+CHAIN_LOAD = "{errors | {8{saturated}}, checks | {8{checks_saturated}}}"
+CHECK = "warm && ((captured != predicted) || all_zero)"
 SCAN_CHAIN_RESET = """  always_ff @(negedge gated_clk or negedge fall_reset_n) begin
-    if (!fall_reset_n) scan_chain <= 8'd0;
+    if (!fall_reset_n) scan_chain <= 16'd0;
     else if (scan_en)"""
 
 ERRORS = {
     "all_zero_not_counted": ([("((captured != predicted) || all_zero)", "(captured != predicted)")], "failures"),
     "scan_least_bit_first": ([
-        ("scan_chain <= {scan_chain[6:0], scan_in};", "scan_chain <= {scan_in, scan_chain[7:1]};"),
-        ("assign scan_out = scan_chain[7];", "assign scan_out = scan_chain[0];"),
+        ("scan_chain <= {scan_chain[14:0], scan_in};", "scan_chain <= {scan_in, scan_chain[15:1]};"),
+        ("assign scan_out = scan_chain[15];", "assign scan_out = scan_chain[0];"),
     ], "failures"),
-    "counter_wraps": ([("scan_chain <= errors | {8{saturated}};", "scan_chain <= errors;")], "failures"),
+    "scan_in_lost": ([("scan_chain <= {scan_chain[14:0], scan_in};", "scan_chain <= {scan_chain[14:0], 1'b0};")],
+                     "failures"),
+    "counts_swapped": ([(CHAIN_LOAD, "{checks | {8{checks_saturated}}, errors | {8{saturated}}}")], "failures"),
+    "counter_wraps": ([("{errors | {8{saturated}}, ", "{errors, ")], "failures"),
     "carry_one_count_late": ([("(errors[3:0] == 4'd14)", "(errors[3:0] == 4'd15)")], "failures"),
+    "checks_wrap": ([("checks | {8{checks_saturated}}}", "checks}")], "failures"),
+    "checks_carry_one_count_late": ([("(checks[3:0] == 4'd14)", "(checks[3:0] == 4'd15)")], "failures"),
+    "checks_from_release": ([("    end else if (checking) begin\n", "    end else begin\n")], "failures"),
+    "checks_without_reset": ([("      checks           <= 8'd0;\n", "")], "unknown_outputs"),
     "mismatch_not_registered": ([
         ("  logic       mismatch;\n", f"  logic       mismatch;\n\n  assign mismatch = {CHECK};\n"),
         ("      mismatch  <= 1'b0;\n", ""),

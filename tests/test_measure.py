@@ -39,6 +39,13 @@ def stream_table(release=100e-9, end=400e-9, flips=(), rail_dips=(), clock_delay
     table["ngate_n"] = 0.3 + 0.4 * (table["rxp"] - 0.9)
     table["pgate_p"] = 1.3 + 0.4 * (table["rxn"] - 0.9)
     table["pgate_n"] = 1.3 + 0.4 * (table["rxp"] - 0.9)
+    for side in "pn":
+        table[f"lower_drain_{side}"] = table[f"rx{side}"].copy()
+        table[f"upper_drain_{side}"] = table[f"rx{side}"].copy()
+        table[f"lower_source_{side}"] = np.zeros_like(time)
+        table[f"upper_source_{side}"] = rectified.copy()
+    table["vss_switch"] = np.zeros_like(time)
+    table["vrect_switch"] = rectified.copy()
     return table
 
 
@@ -106,48 +113,101 @@ def test_no_clock_gives_no_decision():
         measure.stream_figures(table)
 
 
-def scan_table(count, release=40e-9, scan_start_edge=120, launch=2.5e-9):
-    """A test-mode run whose counter holds count when scan_en rises.
+PATTERN = [1, 1, 0, 0, 0, 1, 0, 1]
+
+
+def word(value):
+    return [(value >> (7 - position)) & 1 for position in range(8)]
+
+
+def scan_table(errors, checks, release=40e-9, scan_start_edge=120, launch=2.5e-9, pattern=PATTERN, chain=None):
+    """A test-mode run whose chain holds the two counts when scan_en rises and returns
+    the pattern driven on scan_in behind them, or shifts out `chain` instead when given.
 
     Each bit leaves the chain a launch delay after a falling edge, longer than half
     a period, as behind the slow corner's clock tree, so a read on the rising edge
     would take the bit before.
     """
-    end = (scan_start_edge + 12) * 4e-9
+    end = (scan_start_edge + 28) * 4e-9
     time = np.arange(0, end, STEP)
     delay = 1.0e-9
     clock = square(time, 4e-9, delay, 1.5)
     scan_start = delay + scan_start_edge * 4e-9 - 1e-9
     scan_enable = np.where(time >= scan_start, 1.5, 0.0)
+    scan_in = np.zeros_like(time)
+    for position, level in enumerate(pattern):
+        scan_in[time >= scan_start + position * 4e-9] = level * 1.5
+    scan_in[time >= scan_start + len(pattern) * 4e-9] = 0.0
+    if chain is None:
+        chain = word(errors) + word(checks) + list(pattern)
     scan_out = np.zeros_like(time)
-    for position in range(8):
-        bit = (count >> (7 - position)) & 1
+    for position, level in enumerate(chain):
         begin = scan_start + 3e-9 + (position - 1) * 4e-9 + launch if position else 0.0
-        scan_out[time >= begin] = bit * 1.5
+        scan_out[time >= begin] = level * 1.5
     return {"time": time, "vrail": np.full_like(time, 1.5), "clk": clock,
             "rail_ok": np.where(time >= release, 1.5, 0.0),
-            "scan_en": scan_enable, "scan_out": scan_out}
+            "scan_en": scan_enable, "scan_in": scan_in, "scan_out": scan_out}
 
 
-@pytest.mark.parametrize("count", [0, 1, 5, 160, 255])
-def test_scan_count_most_significant_first(count):
-    assert measure.testmode_figures(scan_table(count))["bit_errors"] == count
+def test_scan_known_answer():
+    figures = measure.testmode_figures(scan_table(5, 147))
+    assert figures == {"release_ns": pytest.approx(40, abs=0.05), "pattern_errors": 0, "bit_errors": 5, "bits": 147}
 
 
-def test_checked_bits_count_from_the_warm_up():
-    figures = measure.testmode_figures(scan_table(0, release=40e-9, scan_start_edge=160))
-    falling_after_release = [t for t in np.arange(3e-9, 160 * 4e-9, 4e-9) if t > 40e-9]
-    scan_start = 1e-9 + 160 * 4e-9 - 1e-9
-    expected = len([t for t in falling_after_release[18:] if t < scan_start]) - 2
-    assert figures["bits"] == expected
-    assert figures["release_ns"] == pytest.approx(40, abs=0.05)
+@pytest.mark.parametrize("errors, checks", [(0, 0), (1, 128), (3, 200), (200, 3), (255, 255)])
+def test_scan_counts_most_significant_first_in_their_order(errors, checks):
+    figures = measure.testmode_figures(scan_table(errors, checks))
+    assert (figures["bit_errors"], figures["bits"]) == (errors, checks)
+
+
+def failed(table):
+    with pytest.raises(MeasureError) as caught:
+        measure.testmode_figures(table)
+    assert "bit_errors" not in caught.value.figures
+    assert "bits" not in caught.value.figures
+    return caught.value
+
+
+@pytest.mark.parametrize("name, chain", [
+    ("never released", [0] * 24),
+    ("pattern lost", word(0) + word(140) + [0] * 8),
+    ("one stage short", word(0) + word(140)[1:] + PATTERN + [0]),
+    ("one stage long", [0] + word(0) + word(140) + PATTERN[:7]),
+    ("scan_in straight through", PATTERN + [0] * 16),
+])
+def test_pattern_not_back_fails(name, chain):
+    error = failed(scan_table(0, 0, chain=chain))
+    assert error.figures["pattern_errors"] > 0, name
+    assert error.figures["release_ns"] == pytest.approx(40, abs=0.05)
+
+
+def test_swapped_bit_order_fails():
+    chain = word(3)[::-1] + word(140)[::-1] + PATTERN[::-1]
+    failed(scan_table(0, 0, chain=chain))
+
+
+@pytest.mark.parametrize("pattern", [[0] * 8, [1] * 8, [1, 0, 1, 0, 0, 1, 0, 1]])
+def test_pattern_that_cannot_show_a_shift_fails(pattern):
+    failed(scan_table(0, 140, pattern=pattern))
+
+
+@pytest.mark.parametrize("name", ["scan_in", "scan_out", "scan_en", "rail_ok"])
+def test_missing_input_fails(name):
+    table = scan_table(0, 140)
+    del table[name]
+    failed(table)
 
 
 def test_scan_cut_short_fails():
-    table = scan_table(3)
+    table = scan_table(0, 140)
     keep = table["time"] < table["time"][-1] - 30e-9
-    with pytest.raises(MeasureError):
-        measure.testmode_figures({name: values[keep] for name, values in table.items()})
+    failed({name: values[keep] for name, values in table.items()})
+
+
+def test_scan_never_enabled_fails():
+    table = scan_table(0, 140)
+    table["scan_en"] = np.zeros_like(table["time"])
+    failed(table)
 
 
 def write(path, text):
@@ -204,3 +264,41 @@ def test_reservoir_minimum_in_either_order_and_after_release():
     assert early_low["vrect_min"] == pytest.approx(1.50)
     assert late_low["vrect_min"] == pytest.approx(1.50)
     assert before["vrect_min"] == pytest.approx(1.60)
+
+
+def test_stress_is_read_inside_the_resistors():
+    table = stream_table()
+    before = measure.device_stress(table)
+    table["rxp"] = table["rxp"] + 5.0
+    assert measure.device_stress(table) == pytest.approx(before)
+    # at 250.75 ns rxn is at its 1.85 V top
+    spike = np.abs(table["time"] - 250.75e-9) < 20e-12
+    table["lower_source_n"] = np.where(spike, -0.4, table["lower_source_n"])
+    expected = 0.4 + table["lower_drain_n"][spike].max()
+    assert measure.device_stress(table) == pytest.approx(expected, abs=0.01)
+
+
+@pytest.mark.parametrize("first, second", [(2.3, 2.1), (2.1, 2.3)])
+def test_stress_worst_of_two_spikes_and_its_window(first, second):
+    table = stream_table()
+    # rxp is at its -0.05 V bottom at 150.75 ns and rxn at 300.25 ns
+    for when, size, column in ((150.75e-9, first, "upper_source_p"), (300.25e-9, second, "upper_source_n")):
+        table[column] = np.where(np.abs(table["time"] - when) < 20e-12, size, table[column])
+    assert measure.device_stress(table) == pytest.approx(max(first, second) + 0.05, abs=0.005)
+    late = table["time"] >= 200e-9
+    windowed = measure.device_stress({name: column[late] for name, column in table.items()})
+    assert windowed == pytest.approx(second + 0.05, abs=0.005)
+
+
+@pytest.mark.parametrize("column", ["lower_source_p", "vrect_switch", "pgate_n"])
+def test_stress_without_a_terminal_fails(column):
+    table = stream_table()
+    del table[column]
+    with pytest.raises(MeasureError):
+        measure.device_stress(table)
+
+
+def test_stress_of_an_empty_window_fails():
+    table = stream_table()
+    with pytest.raises(MeasureError):
+        measure.device_stress({name: column[:0] for name, column in table.items()})

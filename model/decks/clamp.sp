@@ -6,7 +6,8 @@ shunt clamp current against the reservoir, and the reservoir's capacitance
 vreference reference 0 0.9
 rreference reference vref 1k
 vrect rect 0 1.6
-xclamp rect vref 0 rect clamp
+xclamp rect vref 0 rect up clamp
+vup up 0 {vrail}
 
 * reservoir as drawn in the rectifier
 vcharge charge 0 dc 1.6 ac 1

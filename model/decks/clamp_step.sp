@@ -6,7 +6,8 @@ shunt clamp's fast path: current after a reservoir step down and back
 vreference reference 0 0.9
 rreference reference vref 1k
 vrect rect 0 pwl(0 @level@ 20n @level@ 20.1n @stepped@ 30n @stepped@ 30.1n @level@ 40n @level@)
-xclamp rect vref 0 rect clamp
+xclamp rect vref 0 rect up clamp
+vup up 0 {vrail}
 
 .control
 set num_threads=1

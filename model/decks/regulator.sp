@@ -9,8 +9,8 @@ vrect rect 0 pwl(
 @levels@
 + )
 xbias rect 0 nbias bias
-xldo rect vref rail 0 nbias rail_up rail ldo
-xpor rail vref 0 rail_ok rail_up por
+xldo rect vref rail 0 nbias rail_up rail rearm ldo
+xpor rail rect vref 0 0 rail_ok rail_up rearm por
 xload rail 0 load_sink
 xblocks rail 0 load_sink current=@blocks@
 vreference reference 0 0.9

@@ -9,10 +9,10 @@ vrect rect 0 1.6
 vreference reference 0 0.9
 rreference reference vref 1k
 xbiasnominal rect 0 nbiasnominal bias
-xldonominal rect vref nominal 0 nbiasnominal nominal nominal ldo
+xldonominal rect vref nominal 0 nbiasnominal nominal nominal 0 ldo
 xloadnominal nominal 0 load_sink current=@load@
 xbiasheavy rect 0 nbiasheavy bias
-xldoheavy rect vref heavy 0 nbiasheavy heavy heavy ldo
+xldoheavy rect vref heavy 0 nbiasheavy heavy heavy 0 ldo
 xloadheavy heavy 0 load_sink current=@heavy@
 
 .control

@@ -18,11 +18,11 @@ xreservoir rect 0 sky130_fd_pr__cap_mim_m3_1 w=@reservoir_w@ l=@reservoir_l@
 creservoir rect 0 50f
 
 * power blocks and the amplifier as the top level wires them
-xclamp rect vref 0 rect clamp
+xclamp rect vref 0 rect rail_up clamp
 xbias supply 0 nbias bias
-xldo supply vref rail 0 nbias rail_up rail ldo
+xldo supply vref rail 0 nbias rail_up rail rearm ldo
 vsupply rect supply 0
-xpor rail vref 0 rail_ok rail_up por
+xpor rail rect vref 0 0 rail_ok rail_up rearm por
 xsense rxp rxn inp inn clk rail_ok vref dout amplifier 0 sense_amp
 vamplifier rail amplifier 0
 xinjector 0 0 inp inn rail 0 injector

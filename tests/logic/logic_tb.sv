@@ -62,7 +62,7 @@ module logic_tb;
   int         checked;
   int         counted;
   int         counter;
-  logic [7:0] chain;
+  logic [15:0] chain;
   int         chain_checks;
 
   function automatic void reference_reset();
@@ -77,7 +77,7 @@ module logic_tb;
     checked        = 0;
     counted        = 0;
     counter        = 0;
-    chain          = 8'd0;
+    chain          = 16'd0;
     chain_checks   = 0;
   endfunction
 
@@ -100,10 +100,14 @@ module logic_tb;
   endfunction
 
   // capture, check, count and scan copy, on the falling edge
+  function automatic logic [7:0] saturate(int count);
+    return (count > CounterTop) ? 8'(CounterTop) : 8'(count);
+  endfunction
+
   function automatic void reference_fall();
-    if (scan_en) chain = {chain[6:0], scan_in};
+    if (scan_en) chain = {chain[14:0], scan_in};
     else begin
-      chain        = (counter > CounterTop) ? 8'(CounterTop) : 8'(counter);
+      chain        = {saturate(counter), saturate(counted)};
       chain_checks = counted;
     end
 
@@ -158,7 +162,7 @@ module logic_tb;
     if ($isunknown(inj_n_seen)) unknown_outputs++;
     compare("inj_p", inj_p_seen, expected_inj_p);
     compare("inj_n", inj_n_seen, expected_inj_n);
-    compare("scan_out", scan_out_seen, chain[7]);
+    compare("scan_out", scan_out_seen, chain[15]);
   endtask
 
   // reset is asynchronous, and an unknown input counts as not yet released
@@ -243,12 +247,12 @@ module logic_tb;
     while (chain_checks < number) @(posedge clk);
   endtask
 
-  // scan read-out, most significant bit first, shifting a pattern in behind it
-  // from the rising edge the caller waited for; held, the shift runs on into the
-  // next read instead of reloading the count
-  task automatic scan(input logic [7:0] pattern, input bit hold, output logic [7:0] read);
-    for (int position = 7; position >= 0; position--) begin
-      if (position < 7) @(posedge clk);
+  // scan read-out, error count and then check count, each most significant bit
+  // first, shifting a pattern in behind them from the rising edge the caller
+  // waited for; held, the shift runs on into the next read instead of reloading
+  task automatic scan(input logic [15:0] pattern, input bit hold, output logic [15:0] read);
+    for (int position = 15; position >= 0; position--) begin
+      if (position < 15) @(posedge clk);
       read[position] = scan_out;
       #1;
       scan_en = 1;
@@ -263,13 +267,13 @@ module logic_tb;
     end
   endtask
 
-  task automatic read_out(input logic [7:0] pattern, input bit hold);
-    logic [7:0] read;
-    logic [7:0] expected = chain;
-    int         covered = chain_checks;
+  task automatic read_out(input logic [15:0] pattern, input bit hold);
+    logic [15:0] read;
+    logic [15:0] expected = chain;
+    int          covered = chain_checks;
     scan(pattern, hold, read);
-    $display("case %s read %0d expected %0d checked %0d planted %0d mismatches %0d", case_name, read, expected,
-             covered, planted, case_failures);
+    $display("case %s read %0d %0d expected %0d %0d checked %0d planted %0d mismatches %0d", case_name,
+             read[15:8], read[7:0], expected[15:8], expected[7:0], covered, planted, case_failures);
   endtask
 
   string case_names[$] = '{"all", "clean", "idle_low", "idle_high", "stuck_low", "stuck_high", "stuck_low_long",
@@ -291,7 +295,7 @@ module logic_tb;
     idle  = idle_level;
     release_reset(rail_first, phase);
     run_checks(number);
-    read_out(8'h00, 0);
+    read_out(16'h0000, 0);
   endtask
 
   // planted errors at the chosen bits, or at +flips=A,B,... when given
@@ -352,11 +356,11 @@ module logic_tb;
       stuck = 1;
       release_reset(1, 1);
       run_checks(255);
-      read_out(8'h00, 0);
+      read_out(16'h0000, 0);
       run_checks(300);
-      read_out(8'h00, 0);
+      read_out(16'h0000, 0);
       run_checks(530);
-      read_out(8'h00, 0);
+      read_out(16'h0000, 0);
     end
 
     if (chosen("long")) loopback("long", 1016, -1, 1, 0, 1);
@@ -367,7 +371,7 @@ module logic_tb;
       else flips = '{40, 77, 120};
       release_reset(0, 1);
       run_checks(127);
-      read_out(8'h00, 0);
+      read_out(16'h0000, 0);
     end
 
     if (chosen("planted_burst")) begin
@@ -375,7 +379,7 @@ module logic_tb;
       flips = '{50, 51, 53, 90};
       release_reset(1, 3);
       run_checks(127);
-      read_out(8'h00, 0);
+      read_out(16'h0000, 0);
     end
 
     if (chosen("late")) begin
@@ -383,7 +387,7 @@ module logic_tb;
       delay = 2.6;
       release_reset(0, 1);
       run_checks(127);
-      read_out(8'h00, 0);
+      read_out(16'h0000, 0);
     end
 
     // scan: a count read while a pattern shifts in, the pattern read back by a
@@ -397,10 +401,10 @@ module logic_tb;
 
       // a flip decided during the shift, counted while the chain is busy
       flips.push_back(injected + 3);
-      read_out(8'ha5, 1);
-      read_out(8'hff, 0);
+      read_out(16'ha5c3, 1);
+      read_out(16'hffff, 0);
       run_checks(160);
-      read_out(8'h00, 0);
+      read_out(16'h0000, 0);
     end
 
     // a count under way is cleared by either input alone
@@ -411,11 +415,11 @@ module logic_tb;
       run_checks(100);
       drop(1, 3, 2);
       run_checks(127);
-      read_out(8'h00, 0);
+      read_out(16'h0000, 0);
       run_checks(60);
       drop(0, 1, 3);
       run_checks(127);
-      read_out(8'h00, 0);
+      read_out(16'h0000, 0);
     end
 
     @(posedge clk);
