@@ -4,9 +4,7 @@ import math
 
 import numpy as np
 
-from biax.measure import (BIT_S, SAMPLE_LAG_S, MeasureError, crossings, decisions, device_stress,
-                          release_time)
-from biax.prbs import prbs7
+from biax.measure import MeasureError, bit_figures, crossings, device_stress, release_time
 
 # the transmitter supply counts as lowered below this fraction of its starting value
 GAP_FRACTION = 0.9
@@ -68,13 +66,5 @@ def gap_figures(table, bits=None):
         settled = release
     figures["rerelease_ns"] = max(0.0, settled - gap_end) * 1e9
 
-    made = decisions(time, table["clk"], table["dout"], rail, max(settled, gap_end))
-    if not made:
-        raise MeasureError("no decision after the return", figures)
-    if bits is None:
-        bits = prbs7(int(math.ceil(time[-1] / BIT_S)) + 1)
-    errors = [decision != bits[int((edge - SAMPLE_LAG_S) // BIT_S)] for edge, decision in made]
-    figures["bits"] = len(made)
-    figures["bit_errors"] = int(sum(errors))
-    figures["first_bit_ok"] = int(not errors[0])
+    figures.update(bit_figures(table, max(settled, gap_end), figures, bits))
     return figures

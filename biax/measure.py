@@ -142,16 +142,20 @@ def stream_figures(table, bits=None):
     figures["vrect_min"] = float(np.min(rectified[window]))
     figures["vrect_avg"] = float(np.trapezoid(rectified[window], time[window]) / (time[-1] - release))
 
-    made = decisions(time, table["clk"], table["dout"], rail, release)
+    figures.update(bit_figures(table, release, figures, bits))
+    return figures
+
+
+def bit_figures(table, after, figures, bits=None):
+    """Decisions from the first rising clock edge after `after`, compared with the sent bits."""
+    time = table["time"]
+    made = decisions(time, table["clk"], table["dout"], table["vrail"], after)
     if not made:
         raise MeasureError("no decision after release", figures)
     if bits is None:
         bits = prbs7(int(math.ceil(time[-1] / BIT_S)) + 1)
     errors = [decision != bits[int((edge - SAMPLE_LAG_S) // BIT_S)] for edge, decision in made]
-    figures["bits"] = len(made)
-    figures["bit_errors"] = int(sum(errors))
-    figures["first_bit_ok"] = int(not errors[0])
-    return figures
+    return {"bits": len(made), "bit_errors": int(sum(errors)), "first_bit_ok": int(not errors[0])}
 
 
 def scan_levels(time, clock, scan_enable, rail, signals, count):

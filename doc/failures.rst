@@ -799,3 +799,19 @@ Hold switches conducting from VREF into the rail's well
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
 With the rail at 0 V and VREF at 0.9 V through its 1 kohm source, the extracted core drew 22.7 uA from VREF at tt and 59.7 uA at ff_hot (scratch deck ``ngspice -b build/testmode/vref_check/tt-old/run.sp``, and ``ff_hot-old``). The hold switches' sources sit on VREF and their n-well was VRAIL, so the source junctions were forward-biased until the rail rose. The switches now sit in an n-well of their own, tapped to VREF, 1.27 um from the rail's well, and the same decks give no measurable current (``tt-new``, ``ff_hot-new``). In operation the core draws 5 to 7 nA from VREF either way.
+
+Loopback short of its bits with the slower test-mode release
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+With the reworked reset the test-mode release took 54 to 121 ns instead of 17 to 30 ns, and the logic checked only 123 bits at ss_cold before the scan began, against 127 (``signoff sim signoff/biax_tier.toml testmode --corner tt,ss_cold,ss_hot,ff_cold,ff_hot --out build/int/testmode``). The scan now starts 80 ns later and the run lasts 880 ns, which gave 143 bits at ss_cold (``--out build/int/testmode2``).
+
+Release under the rail's window with VREF late at ff_hot
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+In the late-VREF case of ``sequence`` the reset waited for VREF at every corner, but at ff_hot it released with the rail at 1.147 V (``signoff sim signoff/biax_tier.toml sequence --corner ff_hot``). Both the rail's target and the reset's thresholds follow VREF, so a reference still rising when the delay ends lets the release through under the window. VREF settled before carrier-on is an operating condition of the datasheet, and this case is recorded, not fixed.
+
+Return of the carrier above the first start in the gap bench
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+With the trim held at zero until release, the reservoir's peak after a 40 ns gap was still 45.5 mV over the first start's at ss_hot and 52.3 mV at ff_hot, against 20 mV (``signoff sim signoff/biax_tier.toml gap --corner ss_hot,ff_hot --out build/int/gap``). On ea2d19a the same bench gave 58.1 mV at ff_hot. The fast shunt path catches a full-strength link on a reservoir near 1.22 V, while the first start rises behind the rectifier's forming bias. It is open.
+

@@ -27,14 +27,14 @@ The receive coil is tuned to 1 GHz by a MIM capacitor. A cross-coupled CMOS rect
 |---|---|---|---|
 | RXP, RXN | analog | 0 to VRECT | Receive coil terminals |
 | VRAIL | supply out | 1.30 V | Regulated rail; forced through this pad in test mode |
-| VREF | analog in | 0.90 V | Reference for the regulator, clamp, reset and amplifier inputs; drives gates only |
+| VREF | analog in | 0.90 V | Reference for the regulator, clamp, reset and amplifier inputs; drives gates only and draws under 1 uA in every state |
 | VSS | ground | 0 V | |
 | CLK | in | VRAIL | 250 MHz sampling clock, rising at the carrier peak |
 | DOUT | out | VRAIL | Recovered data, low while RAIL_OK is low |
-| RAIL_OK | out | VRAIL | High once the rail is good |
+| RAIL_OK | out | VRAIL | High once the rail is good; low again when the reservoir falls under about 1.41 V, outside test mode |
 | TEST_EN | in | VRAIL | Test mode; low holds the logic in reset with its clock gated off |
 | SCAN_EN, SCAN_IN | in | VRAIL | Scan control |
-| SCAN_OUT | out | VRAIL | Error count, most significant bit first |
+| SCAN_OUT | out | VRAIL | Error count, then the count of checked bits, each most significant bit first, then the bits shifted in on SCAN_IN |
 
 ## Operating conditions
 
@@ -43,12 +43,14 @@ The receive coil is tuned to 1 GHz by a MIM capacitor. A cross-coupled CMOS rect
 | Transmit driver supply | 1.62 to 1.98 V |
 | Temperature | -40 to 85 C |
 | Load | 0.5 mA sink from VRAIL |
-| VREF | 0.90 V through 1 kohm |
+| VREF | 0.90 V through 1 kohm, settled before the carrier starts |
 | CLK | 250 MHz, 50 ps edges through 50 ohm, rising 2.9 ns after each bit boundary |
 | Forced rail in test mode | 1.50 V (1.44 V at the slow corners, 1.56 V at ff_cold) |
 | Coils | lumped pi model each, Ls 17 nH, Rs 19 ohm, Cs 95 fF, Cox 180 fF, Csi 39 fF, Rsi 920 ohm, k = 0.36 |
 
 The corners are tt (driver 1.80 V, 27 C), ss_cold and ss_hot (1.62 V, -40 and 85 C, resistors and capacitors high) and ff_cold (1.98 V, -40 C, low). The transmitter is part of every bench and never of the macro.
+
+VREF must be settled before the carrier starts, because the reset compares the divided rail with VREF and the rail's target is itself set by VREF. A late VREF delays the release until VREF has settled, and the rail is then in its window, but this case is not part of the specification. If the carrier stops or weakens after release, RAIL_OK falls once the reservoir sags under about 1.41 V, the regulator restarts from its soft start, and RAIL_OK rises again after the carrier returns.
 
 ## Results
 
