@@ -13,7 +13,7 @@ xload vrail 0 load_sink
 
 .control
 set num_threads=1
-save vrail rail_ok clk dout vtx xrx.vrect
+save vrail rail_ok clk dout dout_captured vtx xrx.vrect
 + xrx.xrectifier.lower_drain_p xrx.xrectifier.lower_source_p xrx.xrectifier.lower_drain_n xrx.xrectifier.lower_source_n
 + xrx.xrectifier.upper_drain_p xrx.xrectifier.upper_source_p xrx.xrectifier.upper_drain_n xrx.xrectifier.upper_source_n
 + xrx.xrectifier.vss_switch xrx.xrectifier.vrect_switch
@@ -36,7 +36,7 @@ let pgate_p = v(xrx.xrectifier.pgate_p)
 let pgate_n = v(xrx.xrectifier.pgate_n)
 set wr_singlescale
 set wr_vecnames
-wrdata gap.dat vrail vrect rail_ok clk dout vtx lower_drain_p lower_source_p lower_drain_n lower_source_n
+wrdata gap.dat vrail vrect rail_ok clk dout dout_captured vtx lower_drain_p lower_source_p lower_drain_n lower_source_n
 + upper_drain_p upper_source_p upper_drain_n upper_source_n vss_switch vrect_switch
 + ngate_p ngate_n pgate_p pgate_n
 .endc

@@ -85,18 +85,38 @@ def clock_edges(time, clock):
     return crossings(time, clock, level), crossings(time, clock, level, rising=False)
 
 
-def decisions(time, clock, dout, rail, after):
-    """Each rising clock edge after `after`, with dout read on the falling edge that follows."""
+def decisions(time, clock, dout, captured, rail, after):
+    """Each rising clock edge after `after`, with its decision as the capture flop took it on
+    the falling edge that follows, read at the flop's output on the next falling edge, and
+    dout's own level at the capturing edge."""
     rising, falling = clock_edges(time, clock)
     result = []
     for edge in rising[rising > after]:
         later = falling[falling > edge]
-        if not len(later):
+        if len(later) < 2:
             break
-        read = later[0]
-        level = value_at(time, dout, read) > 0.5 * value_at(time, rail, read)
-        result.append((float(edge), int(level)))
+        capture, read = later[0], later[1]
+        held = value_at(time, captured, read) > 0.5 * value_at(time, rail, read)
+        level = value_at(time, dout, capture) > 0.5 * value_at(time, rail, capture)
+        result.append((float(edge), int(held), int(level)))
     return result
+
+
+def dout_delays(time, clock, dout, rail, after):
+    """Earliest and latest crossing of half the rail by dout after a rising clock edge, over the
+    periods that follow the first whole period after `after`, so that the change which
+    rail_ok itself makes at release is left out."""
+    rising, _ = clock_edges(time, clock)
+    rising = rising[rising > after][1:]
+    level = dout - 0.5 * rail
+    changes = np.sort(np.concatenate([crossings(time, level, 0.0), crossings(time, level, 0.0, rising=False)]))
+    delays = []
+    for edge, following in zip(rising[:-1], rising[1:]):
+        inside = changes[(changes > edge) & (changes <= following)]
+        delays.extend(inside - edge)
+    if not delays:
+        raise MeasureError("dout never changes after release")
+    return min(delays), max(delays)
 
 
 # terminals of each rectifier switch inside its contact and strap resistance: drain, gate,
@@ -143,19 +163,29 @@ def stream_figures(table, bits=None):
     figures["vrect_avg"] = float(np.trapezoid(rectified[window], time[window]) / (time[-1] - release))
 
     figures.update(bit_figures(table, release, figures, bits))
+    earliest, latest = dout_delays(time, table["clk"], table["dout"], rail, release)
+    figures["dout_delay_min_ns"] = earliest * 1e9
+    figures["dout_delay_max_ns"] = latest * 1e9
     return figures
 
 
 def bit_figures(table, after, figures, bits=None):
-    """Decisions from the first rising clock edge after `after`, compared with the sent bits."""
+    """Decisions from the first rising clock edge after `after`, compared with the sent bits,
+    as the capture flop holds them and, in dout_bit_errors, as dout reads at the capturing edge."""
     time = table["time"]
-    made = decisions(time, table["clk"], table["dout"], table["vrail"], after)
+    missing = [name for name in ("clk", "dout", "dout_captured", "vrail") if name not in table]
+    if missing:
+        raise MeasureError(f"no {', '.join(missing)} to read the decisions from", figures)
+    made = decisions(time, table["clk"], table["dout"], table["dout_captured"], table["vrail"], after)
     if not made:
         raise MeasureError("no decision after release", figures)
     if bits is None:
         bits = prbs7(int(math.ceil(time[-1] / BIT_S)) + 1)
-    errors = [decision != bits[int((edge - SAMPLE_LAG_S) // BIT_S)] for edge, decision in made]
-    return {"bits": len(made), "bit_errors": int(sum(errors)), "first_bit_ok": int(not errors[0])}
+    sent = [bits[int((edge - SAMPLE_LAG_S) // BIT_S)] for edge, _, _ in made]
+    errors = [held != bit for (_, held, _), bit in zip(made, sent)]
+    at_edge = [level != bit for (_, _, level), bit in zip(made, sent)]
+    return {"bits": len(made), "bit_errors": int(sum(errors)), "first_bit_ok": int(not errors[0]),
+            "dout_bit_errors": int(sum(at_edge))}
 
 
 def scan_levels(time, clock, scan_enable, rail, signals, count):

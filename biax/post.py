@@ -8,7 +8,7 @@ from biax.disturbance import gap_figures
 from biax.measure import (RECTIFIER_DEVICES, MeasureError, read_table, stream_figures,
                           testmode_figures)
 
-RECEIVER = ("vrail", "vrect", "rail_ok", "clk", "dout")
+RECEIVER = ("vrail", "vrect", "rail_ok", "clk", "dout", "dout_captured")
 RECTIFIER = tuple(sorted({name for terminals in RECTIFIER_DEVICES.values() for name in terminals
                           if name and name not in RECEIVER}))
 

@@ -34,7 +34,7 @@ def test_gap_known_answer():
     assert figures["return_excess_mv"] == pytest.approx(20)
     assert figures["first_bit_ok"] == 1
     assert figures["bit_errors"] == 0
-    assert figures["bits"] == 87
+    assert figures["bits"] == 86
 
 
 def test_lower_return_peak_gives_no_excess():
@@ -48,7 +48,7 @@ def test_rail_ok_held_through_the_gap():
     figures = disturbance.gap_figures(gap_table(drop=None))
     assert figures["rail_ok_dropped"] == 0
     assert figures["rerelease_ns"] == 0
-    assert figures["bits"] == 114
+    assert figures["bits"] == 113
 
 
 def test_rail_outside_its_window_while_rail_ok_is_high():

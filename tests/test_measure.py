@@ -13,8 +13,19 @@ def square(time, period, delay, high):
     return np.where((time >= delay) & (phase < 0.5), high, 0.0)
 
 
-def stream_table(release=100e-9, end=400e-9, flips=(), rail_dips=(), clock_delay=3.4e-9, rect_dips=()):
-    """A receiver that decides every transmitted bit, with a chosen release and rail."""
+def flop(time, data, edges, setup=0.0, clock_to_output=0.6e-9):
+    """A flip-flop's output: data as it stood a setup time before each capturing edge,
+    shown a clock-to-output delay after that edge."""
+    output = np.zeros_like(time)
+    for edge in edges:
+        output[time >= edge + clock_to_output] = np.interp(edge - setup, time, data)
+    return output
+
+
+def stream_table(release=100e-9, end=400e-9, flips=(), rail_dips=(), clock_delay=3.4e-9, rect_dips=(),
+                 rise_delay=0.3e-9, fall_delay=0.3e-9, setup=0.0):
+    """A receiver that decides every transmitted bit, with a chosen release, rail and dout
+    delay after each rising clock edge, and a capture flop on the falling edge."""
     time = np.arange(0, end, STEP)
     rail = np.full_like(time, 1.30)
     rail[time < 50e-9] = time[time < 50e-9] / 50e-9 * 1.30
@@ -24,17 +35,22 @@ def stream_table(release=100e-9, end=400e-9, flips=(), rail_dips=(), clock_delay
     clock = square(time, 4e-9, clock_delay, 1.30)
     bits = prbs7(int(end / 4e-9) + 2)
     dout = np.zeros_like(time)
+    level = 0
     for edge in np.arange(clock_delay, end, 4e-9):
         index = int((edge - measure.SAMPLE_LAG_S) // 4e-9)
         value = bits[index] ^ (index in flips)
-        dout[(time > edge + 0.3e-9) & (time <= edge + 4.3e-9)] = value * 1.30
+        if value != level:
+            dout[time > edge + (rise_delay if value else fall_delay)] = value * 1.30
+            level = value
+    falling = np.arange(clock_delay + 2e-9, end, 4e-9)
     rectified = np.full_like(time, 1.80)
     rectified[np.abs(time - 20e-9) < 1e-9] = 1.93
     for when, depth in rect_dips:
         rectified[np.abs(time - when) < 1e-9] = 1.80 - depth
     carrier = 0.9 + 0.95 * np.sin(2 * np.pi * 1e9 * time)
-    table = {"time": time, "vrail": rail, "rail_ok": rail_ok, "clk": clock,
-             "dout": dout, "vrect": rectified, "rxp": carrier, "rxn": 1.8 - carrier}
+    table = {"time": time, "vrail": rail, "rail_ok": rail_ok, "clk": clock, "dout": dout,
+             "dout_captured": flop(time, dout, falling, setup), "vrect": rectified, "rxp": carrier,
+             "rxn": 1.8 - carrier}
     table["ngate_p"] = 0.3 + 0.4 * (table["rxn"] - 0.9)
     table["ngate_n"] = 0.3 + 0.4 * (table["rxp"] - 0.9)
     table["pgate_p"] = 1.3 + 0.4 * (table["rxn"] - 0.9)
@@ -61,7 +77,7 @@ def test_clean_stream():
     assert figures["release_ns"] == pytest.approx(100, abs=0.05)
     assert figures["bit_errors"] == 0
     assert figures["first_bit_ok"] == 1
-    assert figures["bits"] == 74
+    assert figures["bits"] == 73
     assert figures["rect_peak"] == pytest.approx(1.93)
     assert figures["rail_min"] == pytest.approx(1.30)
 
@@ -82,8 +98,71 @@ def test_flipped_bits_are_counted():
 def test_inverted_receiver_fails_every_bit():
     table = stream_table()
     table["dout"] = 1.30 - table["dout"]
+    table["dout_captured"] = 1.30 - table["dout_captured"]
     figures = measure.stream_figures(table)
     assert figures["bit_errors"] == figures["bits"]
+    assert figures["dout_bit_errors"] == figures["bits"]
+
+
+def changes_after(release, end=400e-9, clock_delay=3.4e-9):
+    """Decisions after release that differ from the decision before them."""
+    bits = prbs7(int(end / 4e-9) + 2)
+    edges = np.arange(clock_delay, end - 8e-9, 4e-9)
+    indices = [int((edge - measure.SAMPLE_LAG_S) // 4e-9) for edge in edges[edges > release]]
+    return sum(bits[index] != bits[index - 1] for index in indices)
+
+
+def test_dout_late_for_the_flop_setup_is_counted_at_its_output():
+    figures = measure.stream_figures(stream_table(fall_delay=1.8e-9, setup=0.5e-9))
+    zeros_after_ones = changes_after(100e-9) // 2
+    assert figures["bit_errors"] in (zeros_after_ones, zeros_after_ones + 1)
+    assert figures["bit_errors"] > 10
+    assert figures["dout_bit_errors"] == 0
+
+
+def test_dout_past_the_capturing_edge_fails_both_readings():
+    figures = measure.stream_figures(stream_table(rise_delay=2.3e-9, fall_delay=2.3e-9))
+    changes = changes_after(100e-9)
+    assert figures["bit_errors"] == changes
+    assert figures["dout_bit_errors"] == changes
+
+
+def test_captured_output_not_read_at_dout():
+    table = stream_table()
+    table["dout_captured"] = 1.30 - table["dout_captured"]
+    figures = measure.stream_figures(table)
+    assert figures["bit_errors"] == figures["bits"]
+    assert figures["dout_bit_errors"] == 0
+
+
+@pytest.mark.parametrize("rise, fall", [(1.1e-9, 1.7e-9), (1.7e-9, 1.1e-9)])
+def test_dout_delays_from_the_rising_edge_in_either_order(rise, fall):
+    figures = measure.stream_figures(stream_table(rise_delay=rise, fall_delay=fall))
+    assert figures["dout_delay_min_ns"] == pytest.approx(1.1, abs=0.02)
+    assert figures["dout_delay_max_ns"] == pytest.approx(1.7, abs=0.02)
+
+
+def test_dout_change_at_release_is_not_a_delay():
+    table = stream_table(rise_delay=0.9e-9, fall_delay=0.9e-9)
+    time = table["time"]
+    # dout held low until release, as the output gate holds it, rises with rail_ok
+    table["dout"] = np.where(time < 100e-9 + 0.05e-9, 0.0, table["dout"])
+    figures = measure.stream_figures(table)
+    assert figures["dout_delay_min_ns"] == pytest.approx(0.9, abs=0.02)
+
+
+def test_dout_that_never_changes_fails():
+    table = stream_table()
+    table["dout"] = np.full_like(table["time"], 1.30)
+    with pytest.raises(MeasureError):
+        measure.stream_figures(table)
+
+
+def test_missing_captured_output_fails():
+    table = stream_table()
+    del table["dout_captured"]
+    with pytest.raises(MeasureError):
+        measure.stream_figures(table)
 
 
 def test_rail_extremes_in_either_order():
