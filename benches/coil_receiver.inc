@@ -19,9 +19,10 @@ rreference reference vref 1k
 vclock clock 0 pulse(0 {vrail} {clk_phase} 50p 50p 1.95n 4n)
 rclock clock clk 50
 
-* the next stage of dout: a kit flip-flop on the rail, clocked by the falling clk edge
+* the next stage of dout: a kit flip-flop on the rail, which takes each decision on the
+* rising clk edge after its own sampling edge
 cdout dout 0 5f
-xcapture clk dout vrail 0 0 vrail vrail dout_captured sky130_fd_sc_hd__dfrtn_1
+xcapture clk dout vrail 0 0 vrail vrail dout_captured sky130_fd_sc_hd__dfrtp_1
 vtest test_en 0 0
 vscan_enable scan_en 0 0
 vscan_in scan_in 0 0

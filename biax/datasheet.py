@@ -16,6 +16,7 @@ from biax.measure import MeasureError, read_table, release_time
 from biax.phase import PhaseError, read_sweep
 
 CORNERS = ("tt", "ss_cold", "ss_hot", "ff_cold")
+SLOW_CORNERS = ("ss_cold", "ss_hot")
 COLOURS = {"tt": "tab:green", "ss_cold": "tab:blue", "ss_hot": "tab:red", "ff_cold": "tab:purple"}
 RAIL_WINDOW_V = (1.22, 1.38)
 RECT_LIMIT_V = 1.95
@@ -152,6 +153,24 @@ def results_table(specs, values, extracted):
         lines.append(f"| {about} | {limit_text(spec)} | {number(low)} | {number(typical)} | {number(high)} | "
                      f"{spec.get('unit', '')} | {source_of(spec['figure'], extracted)} | {status_text(spec, low, high)} |")
     return lines, missing
+
+
+def row_values(values, row, corners=None):
+    entries = values.get(row)
+    if not entries:
+        raise DatasheetError(f"the run has no {row} row")
+    chosen = [value for where, value, _ in entries if corners is None or corner_of(where)[0] in corners]
+    if not chosen:
+        raise DatasheetError(f"the {row} row has no value at {', '.join(corners)}")
+    return chosen
+
+
+def dout_timing(values):
+    """DOUT's latest delay after its sampling edge at the slow corners, in the stream and with the
+    core at the bottom of the rail, and its earliest change at any corner."""
+    return {"dout_stream_slow": max(row_values(values, "dout_delay", SLOW_CORNERS)),
+            "dout_low_rail_slow": max(row_values(values, "reversal_delay", SLOW_CORNERS)),
+            "dout_earliest": min(row_values(values, "dout_change"))}
 
 
 def goals_table(report_path):
@@ -346,6 +365,7 @@ def main(argv=None):
         specs = read_specs([Path("signoff/biax_tier.limits.toml"), Path("signoff/biax_tier.toml")])
         table, missing = results_table(specs, values, core_benches(Path("signoff/biax_tier.toml")))
         goals = goals_table(args.run / "report.json")
+        timing = dout_timing(values)
         tables = stream_tables(args.run)
         sweeps = phase_sweeps(args.phase)
         folder = args.output.parent
@@ -363,6 +383,7 @@ def main(argv=None):
 
     fields = {"run": name, "phase_run": phase_name, "results": "\n".join(table), "goals": "\n".join(goals),
               "not_measured": ", ".join(missing) if missing else "none"}
+    fields.update({name: f"{value:.2f} ns" for name, value in timing.items()})
     args.output.write_text(text.format(**fields))
     return 0
 

@@ -87,15 +87,12 @@ def clock_edges(time, clock):
 
 def decisions(time, clock, dout, captured, rail, after):
     """Each rising clock edge after `after`, with its decision as the capture flop took it on
-    the falling edge that follows, read at the flop's output on the next falling edge, and
-    dout's own level at the capturing edge."""
-    rising, falling = clock_edges(time, clock)
+    the next rising edge, read at the flop's output on the rising edge after that, and dout's
+    own level at the capturing edge."""
+    rising, _ = clock_edges(time, clock)
+    rising = rising[rising > after]
     result = []
-    for edge in rising[rising > after]:
-        later = falling[falling > edge]
-        if len(later) < 2:
-            break
-        capture, read = later[0], later[1]
+    for edge, capture, read in zip(rising, rising[1:], rising[2:]):
         held = value_at(time, captured, read) > 0.5 * value_at(time, rail, read)
         level = value_at(time, dout, capture) > 0.5 * value_at(time, rail, capture)
         result.append((float(edge), int(held), int(level)))

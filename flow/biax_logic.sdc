@@ -11,11 +11,11 @@ if {[info exists ::clock_tree_built] && $::clock_tree_built} {
 set_load 0.010 [all_outputs]
 set_driving_cell -lib_cell sky130_fd_sc_hd__inv_2 [all_inputs]
 
-# dout comes from the sense amplifier's latch, which resolves 0.1 to 2.0 ns after
-# the rising edge at the clk pin; the falling edge takes it, so the setup margin
-# is the logic's own clock latency and nothing else
+# dout changes 0.7 to 1.7 ns after the rising edge at the clk pin on the test rails,
+# and the next rising edge takes it; behind the tree's latency that edge comes
+# after the next decision has begun, so the hold check pads the path
 set_input_delay -clock clk -max 2.00 [get_ports dout]
-set_input_delay -clock clk -min 0.10 [get_ports dout]
+set_input_delay -clock clk -min 0.60 [get_ports dout]
 
 # the injected step must have settled on the inputs 0.5 ns before the rising
 # sampling edge, and must not move until 0.2 ns after it

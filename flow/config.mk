@@ -27,6 +27,11 @@ export PRE_DETAIL_PLACE_TCL = flow/padding.tcl
 export PRE_CTS_TCL = flow/padding.tcl
 export PRE_GLOBAL_ROUTE_TCL = flow/padding.tcl
 
+# ports
+# the outputs leave straight from their registers, because an output buffer's
+# 0.3 ns behind the slow corner's 1.7 ns tree leaves scan_out no room
+export BUFFER_PORTS_ARGS = -inputs
+
 # repair
 export HOLD_SLACK_MARGIN = 0.10
 export SETUP_SLACK_MARGIN = 0.05

@@ -331,9 +331,12 @@ def transistors(canvas):
             (3.0, pair, False),
             (tail[1], mirrored(tail[0], SWAP), False), (latch_n[1], mirrored(latch_n[0], SWAP), False),
             (set_n[1], mirrored(set_n[0], SWAP), False)]
-    clock_n = [(3.0, ["clock_b", ("clk", 0.15), "vss"], False), (2.0, ["vss", ("clock_b", 0.15), "clock"], False)]
-    out_n = [(2.0, ["dout_b", ("decision", 0.15), None, ("rail_ok", 0.15), "vss", ("dout_b", 0.15), "dout"],
-              False)]
+    # each input of the output gate on latch_p has a tied-off twin on latch_n on the other side of the axis,
+    # so the pair carries the same load; the gate's stack is contacted only at its ends
+    clock_n = [(3.0, ["clock_b", ("clk", 0.15), "vss"], False), (2.0, ["vss", ("clock_b", 0.15), "clock"], False),
+               (3.0, ["vss", ("latch_n", 0.15), "vss"], False)]
+    out_n = [(3.0, ["dout_b", ("decision", 0.15), None, ("latch_p", 0.15), None, ("rail_ok", 0.15), "vss"], False),
+             (2.0, ["vss", ("dout_b", 0.15), "dout"], False)]
     place(nmos, (clock_n, core, out_n))
 
     # pmos row
@@ -346,9 +349,10 @@ def transistors(canvas):
             (clock_b[1], clock_b[0], True), (1.0, hold, True, "vref"),
             (clock_b[1], mirrored(clock_b[0], SWAP), True), (precharge[1], mirrored(precharge[0], SWAP), True),
             (latch_p[1], mirrored(latch_p[0], SWAP), True), (set_p[1], mirrored(set_p[0], SWAP), True)]
-    clock_p = [(2.0, ["clock_b", ("clk", 0.35), "vrail"], True)]
-    out_p = [(2.0, ["dout_b", ("decision", 0.15), "vrail", ("rail_ok", 0.15), "dout_b"], False),
-             (3.0, ["vrail", ("dout_b", 0.15), "dout"], False)]
+    clock_p = [(2.0, ["clock_b", ("clk", 0.35), "vrail"], True), (2.0, ["vrail", ("latch_n", 0.35), "vrail"], True)]
+    out_p = [(2.0, ["vrail", ("latch_p", 0.35), "dout_b"], True),
+             (3.0, ["vrail", ("rail_ok", 0.15), "dout_b", ("decision", 0.15), "vrail", ("dout_b", 0.15), "dout"],
+              False)]
     place(pmos, (clock_p, core, out_p))
 
     nmos.implants()
@@ -433,7 +437,7 @@ def resistor(canvas, xs, top, height, links, flip):
         canvas.centred("licon", flip(x), top + HEAD / 2, 0.19, 2.0)
 
 
-def passives(canvas, hold_x, vss_y, vref_drop):
+def passives(canvas, hold_x, vss_y, vref_drop, right):
     top = RES_BOTTOM + RES_HEIGHT
     head_top = top + HEAD
     stack_y = head_top - 0.3
@@ -499,9 +503,10 @@ def passives(canvas, hold_x, vss_y, vref_drop):
         canvas.via2(flip(tab + 0.5), vss_y)
         canvas.via1(flip(tab + 0.5), vss_y)
 
-        # coupling bottom plate out to the cell edge
-        canvas.box("met3", flip(0.0), bar_y - 0.3, flip(couple[0] - 0.3), bar_y + 0.3)
-        canvas.label("met3", rx, flip(0.4), bar_y)
+        # coupling bottom plate out to the cell edge, which the transistor rows may set on the right
+        edge = 0.0 if side == 1 else 2 * AXIS - right
+        canvas.box("met3", flip(edge), bar_y - 0.3, flip(couple[0] - 0.3), bar_y + 0.3)
+        canvas.label("met3", rx, flip(edge + 0.4), bar_y)
 
     # reference line across the field
     outer = hold_x - 2 * RES_PITCH - RES_PITCH * (BIAS_SEGMENTS - 1)
@@ -528,7 +533,8 @@ def main():
         if net in ("hold_p", "hold_n", "vref"):
             direct[net] = (x, y)
     vref_y = RES_BOTTOM + RES_HEIGHT + HEAD + 1.0
-    passives(canvas, direct["hold_p"][0], vss_y, direct["hold_p"][1])
+    right = max(canvas.cell.bbox().right * 0.001, 2 * AXIS)
+    passives(canvas, direct["hold_p"][0], vss_y, direct["hold_p"][1], right)
     x, y = direct["vref"]
     canvas.box("met4", x - 0.2, vref_y, x + 0.2, y)
     canvas.via3(x, vref_y)

@@ -70,10 +70,19 @@ module biax_logic (
     end
   end
 
-  // capture and self-synchronising check, on the falling edge
-  // dout is taken half a period after its decision, and the check is split over
-  // registers because one falling-to-falling cycle holds about three gates at
-  // the slow corner; all_zero resets low because the warm-up masks it anyway
+  // dout capture, on the rising edge after each decision's own
+  // dout changes only once the next decision resolves, so the flow pads this
+  // path for hold behind the tree's latency; the register has no reset, because
+  // only the faster cell without one fits the half period into the check, and
+  // it is clocked from the gate's opening, long before the check leaves reset
+  logic sampled;
+
+  always_ff @(posedge gated_clk) sampled <= dout;
+
+  // self-synchronising check, on the falling edge
+  // the check is split over registers because one falling-to-falling cycle holds
+  // about three gates at the slow corner; all_zero resets low because the
+  // warm-up masks it anyway
   logic       captured;
   logic [6:0] history;
   logic       predicted;
@@ -94,7 +103,7 @@ module biax_logic (
       mismatch  <= 1'b0;
       checking  <= 1'b0;
     end else begin
-      captured  <= dout;
+      captured  <= sampled;
       history   <= {history[5:0], captured};
       predicted <= history[5] ^ history[4];
       all_zero  <= (history[5:0] == 6'd0) && !captured;

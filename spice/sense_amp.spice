@@ -56,8 +56,8 @@ xm_precharge_drain_n drain_n clock vrail vrail sky130_fd_pr__pfet_01v8_lvt w=2 l
 
 * nand sr latch
 * the latch outputs drive the bottom of each stack, so their load does not depend on the held state
-* low-threshold 3 um pull-ups and 2 um stacks, because each drawn decision net carries about 18 fF and a 0 after a 1
-* passes both gates of the latch, which must settle before the falling edge at ss_cold
+* low-threshold 3 um pull-ups and 2 um stacks, because each drawn decision net carries about 18 fF and a 1 reaches
+* dout through the set gate, the slower of the two paths at ss_cold
 xm_set_a decision latch_n vrail vrail sky130_fd_pr__pfet_01v8_lvt w=3 l=0.35 ad=0.87 as=0.87 pd=6.58 ps=6.58
 xm_set_b decision decision_b vrail vrail sky130_fd_pr__pfet_01v8_lvt w=3 l=0.35 ad=0.87 as=0.87 pd=6.58 ps=6.58
 xm_set_c decision decision_b set_stack vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
@@ -68,10 +68,23 @@ xm_reset_c decision_b decision reset_stack vss sky130_fd_pr__nfet_01v8 w=2 l=0.1
 xm_reset_d reset_stack latch_p vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * output gate, low while rail_ok is low
-xm_gate_a dout_b decision vrail vrail sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xm_gate_b dout_b rail_ok vrail vrail sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xm_gate_c dout_b decision gate_stack vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xm_gate_d gate_stack rail_ok vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* a 0 on latch_p raises dout_b directly, and the sr latch holds it through the precharge
+* low-threshold pull-up on latch_p, because a standard one waits for latch_p to fall below about 0.5 v at ss_cold
+* 3 um stack, because a 1 passes three in series
+* 3 um pull-ups on decision and rail_ok, drawn in one strip with the output inverter's
+xm_gate_a dout_b decision vrail vrail sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xm_gate_b dout_b rail_ok vrail vrail sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xm_gate_e dout_b latch_p vrail vrail sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xm_gate_c dout_b decision gate_stack_a vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xm_gate_f gate_stack_a latch_p gate_stack_b vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xm_gate_d gate_stack_b rail_ok vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
+
+* latch_n balance
+* the output gate's load on latch_p, tied off
+xm_balance_p vrail latch_n vrail vrail sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xm_balance_n vss latch_n vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
+
+* output inverter
 xm_out_n dout dout_b vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xm_out_p dout dout_b vrail vrail sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
 

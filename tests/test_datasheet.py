@@ -2,8 +2,8 @@ from pathlib import Path
 
 import pytest
 
-from biax.datasheet import (DatasheetError, core_benches, corner_of, deck_text, holds_cell, read_values, spread,
-                            status_text)
+from biax.datasheet import (DatasheetError, core_benches, corner_of, deck_text, dout_timing, holds_cell, read_values,
+                            spread, status_text)
 
 CASES = Path(__file__).resolve().parent / "cases" / "datasheet"
 
@@ -36,6 +36,37 @@ def test_status_against_limits():
     assert status_text({"min": 1.22, "max": 1.38}, 1.21, 1.37) == "missed"
     assert status_text({"max": 1.38}, 1.0, 1.39) == "missed"
     assert status_text({"min": 1.0, "stretch": True}, 1.5, 1.5) == "met (stretch)"
+
+
+def test_dout_timing_of_the_slow_corners():
+    # the typical corner's 2.61 ns at the bottom of the rail lies outside the slow corners
+    timing = dout_timing(read_values(CASES / "values.csv"))
+    assert timing == {"dout_stream_slow": pytest.approx(1.92), "dout_low_rail_slow": pytest.approx(2.44),
+                      "dout_earliest": pytest.approx(0.81)}
+
+
+def test_dout_timing_in_both_orders():
+    rows = {"dout_delay": [("ss_cold", 1.9, "ns"), ("ss_hot", 2.1, "ns")],
+            "reversal_delay": [("ss_hot hold_phase=90", 2.2, "ns"), ("ss_cold hold_phase=0", 2.5, "ns")],
+            "dout_change": [("ff_cold", 0.7, "ns"), ("ff_hot", 0.9, "ns")]}
+    reversed_rows = {row: entries[::-1] for row, entries in rows.items()}
+    for table in (rows, reversed_rows):
+        assert dout_timing(table) == {"dout_stream_slow": 2.1, "dout_low_rail_slow": 2.5, "dout_earliest": 0.7}
+
+
+@pytest.mark.parametrize("row", ["dout_delay", "reversal_delay", "dout_change"])
+def test_dout_timing_without_its_row_fails(row):
+    rows = read_values(CASES / "values.csv")
+    del rows[row]
+    with pytest.raises(DatasheetError):
+        dout_timing(rows)
+
+
+def test_dout_timing_without_a_slow_corner_fails():
+    rows = read_values(CASES / "values.csv")
+    rows["dout_delay"] = [entry for entry in rows["dout_delay"] if not entry[0].startswith("ss")]
+    with pytest.raises(DatasheetError):
+        dout_timing(rows)
 
 
 def test_garbled_values_fail():

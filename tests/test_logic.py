@@ -187,7 +187,7 @@ def test_reference_counts(rtl):
     assert scans[2]["expected"] == 3 * scans[2]["planted"]
 
 
-@pytest.mark.parametrize("delay_ps", [0, 1500, 2500, 3900])
+@pytest.mark.parametrize("delay_ps", [100, 1500, 2500, 3900])
 def test_planted_errors_at_any_decision_delay(tmp_path, delay_ps):
     report, figures = run(tmp_path, logic_bench.DESIGN, "+case=planted", f"+delay_ps={delay_ps}", "+flips=20,45,90")
     planted = cases(report)["planted"][0]
@@ -231,7 +231,7 @@ ERRORS = {
         (f"      mismatch  <= {CHECK};\n", ""),
     ], "failures"),
     "check_held_during_scan": ([
-        ("      captured  <= dout;\n", "      if (!scan_en) captured <= dout;\n"),
+        ("      captured  <= sampled;\n", "      if (!scan_en) captured <= sampled;\n"),
         ("      history   <= {history[5:0], captured};\n",
          "      if (!scan_en) history <= {history[5:0], captured};\n"),
     ], "failures"),

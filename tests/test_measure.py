@@ -25,7 +25,7 @@ def flop(time, data, edges, setup=0.0, clock_to_output=0.6e-9):
 def stream_table(release=100e-9, end=400e-9, flips=(), rail_dips=(), clock_delay=3.4e-9, rect_dips=(),
                  rise_delay=0.3e-9, fall_delay=0.3e-9, setup=0.0):
     """A receiver that decides every transmitted bit, with a chosen release, rail and dout
-    delay after each rising clock edge, and a capture flop on the falling edge."""
+    delay after each rising clock edge, and a capture flop on the rising edge."""
     time = np.arange(0, end, STEP)
     rail = np.full_like(time, 1.30)
     rail[time < 50e-9] = time[time < 50e-9] / 50e-9 * 1.30
@@ -42,14 +42,14 @@ def stream_table(release=100e-9, end=400e-9, flips=(), rail_dips=(), clock_delay
         if value != level:
             dout[time > edge + (rise_delay if value else fall_delay)] = value * 1.30
             level = value
-    falling = np.arange(clock_delay + 2e-9, end, 4e-9)
+    rising = np.arange(clock_delay, end, 4e-9)
     rectified = np.full_like(time, 1.80)
     rectified[np.abs(time - 20e-9) < 1e-9] = 1.93
     for when, depth in rect_dips:
         rectified[np.abs(time - when) < 1e-9] = 1.80 - depth
     carrier = 0.9 + 0.95 * np.sin(2 * np.pi * 1e9 * time)
     table = {"time": time, "vrail": rail, "rail_ok": rail_ok, "clk": clock, "dout": dout,
-             "dout_captured": flop(time, dout, falling, setup), "vrect": rectified, "rxp": carrier,
+             "dout_captured": flop(time, dout, rising, setup), "vrect": rectified, "rxp": carrier,
              "rxn": 1.8 - carrier}
     table["ngate_p"] = 0.3 + 0.4 * (table["rxn"] - 0.9)
     table["ngate_n"] = 0.3 + 0.4 * (table["rxp"] - 0.9)
@@ -113,7 +113,7 @@ def changes_after(release, end=400e-9, clock_delay=3.4e-9):
 
 
 def test_dout_late_for_the_flop_setup_is_counted_at_its_output():
-    figures = measure.stream_figures(stream_table(fall_delay=1.8e-9, setup=0.5e-9))
+    figures = measure.stream_figures(stream_table(fall_delay=3.7e-9, setup=0.5e-9))
     zeros_after_ones = changes_after(100e-9) // 2
     assert figures["bit_errors"] in (zeros_after_ones, zeros_after_ones + 1)
     assert figures["bit_errors"] > 10
@@ -121,7 +121,7 @@ def test_dout_late_for_the_flop_setup_is_counted_at_its_output():
 
 
 def test_dout_past_the_capturing_edge_fails_both_readings():
-    figures = measure.stream_figures(stream_table(rise_delay=2.3e-9, fall_delay=2.3e-9))
+    figures = measure.stream_figures(stream_table(rise_delay=4.3e-9, fall_delay=4.3e-9))
     changes = changes_after(100e-9)
     assert figures["bit_errors"] == changes
     assert figures["dout_bit_errors"] == changes

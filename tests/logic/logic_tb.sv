@@ -57,6 +57,7 @@ module logic_tb;
   logic       generated[$];
   logic       expected_inj_p;
   logic       expected_inj_n;
+  logic       sampled;
   logic       received[$];
   bit         mismatch;
   int         checked;
@@ -72,6 +73,7 @@ module logic_tb;
     generated      = '{1, 1, 1, 1, 1, 1, 1};
     expected_inj_p = 0;
     expected_inj_n = 0;
+    sampled        = 0;
     received.delete();
     mismatch       = 0;
     checked        = 0;
@@ -99,7 +101,7 @@ module logic_tb;
     expected_inj_n = ~next;
   endfunction
 
-  // capture, check, count and scan copy, on the falling edge
+  // check, count and scan copy, on the falling edge
   function automatic logic [7:0] saturate(int count);
     return (count > CounterTop) ? 8'(CounterTop) : 8'(count);
   endfunction
@@ -119,7 +121,7 @@ module logic_tb;
       checked++;
       mismatch = check_fails();
     end
-    received.push_back(dout);
+    received.push_back(sampled);
   endfunction
 
   // amplifier
@@ -181,7 +183,10 @@ module logic_tb;
     if (reference_valid) compare_outputs();
     if (test_en === 1'b1 && rail_ok === 1'b1) begin
       rise_edges++;
-      if (rise_edges > 2) reference_rise();
+      if (rise_edges > 2) begin
+        reference_rise();
+        sampled = dout;
+      end
     end
   end
 
@@ -329,8 +334,8 @@ module logic_tb;
     end
 
     // dout must not change on the capturing edge
-    if (delay_ps < 0 || delay_ps >= 4000 || delay_ps == 2000) begin
-      $display("logic bench: +delay_ps=%0d is outside 0 to 4000 ps or on the falling edge", delay_ps);
+    if (delay_ps <= 0 || delay_ps >= 4000) begin
+      $display("logic bench: +delay_ps=%0d is not between 0 and 4000 ps", delay_ps);
       $fatal(1);
     end
     default_delay = delay_ps / 1000.0;
@@ -384,7 +389,7 @@ module logic_tb;
 
     if (chosen("late")) begin
       start("late");
-      delay = 2.6;
+      delay = 3.6;
       release_reset(0, 1);
       run_checks(127);
       read_out(16'h0000, 0);
