@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was checked before design against concrete cases worked through its equations, at the worst corner and with real loads, with nothing simulated. Sixteen findings (R1 to R16) changed the plan. A second reading of the plan and the specification gave five more cases (S1 to S5). The first whole-receiver runs gave four more (R17 to R20), found by reading the waveforms of ``stream`` at each corner and by rerunning the rectifier's bench with the transmitter's legs scaled, and a review of the plan as revised for them gave three (R21 to R23). The first run of the stock flow on the logic gave three more (T1 to T3), found in its timing reports at the slow and fast Liberty corners, and the logic was retimed for them. The table gives each failing case, its severity, the fix taken in the design, and the run in this project that covers it. A run named here is a bench of ``signoff/biax_tier.toml`` unless stated otherwise. A review of the signed-off receiver against a disturbed link and a fast, hot corner gave thirteen more (R24 to R27 and R34 to R36 from waveforms of ``stream`` and scratch benches, R37 to R41 and R43 from a review of the revised plan), which the disturbance work answers. R28 to R33 and R42, on timing margin, the BER and the model, belong to the timing and model work and are not in this table yet.
+The plan was checked before design against concrete cases worked through its equations, at the worst corner and with real loads, with nothing simulated. Sixteen findings (R1 to R16) changed the plan. A second reading of the plan and the specification gave five more cases (S1 to S5). The first whole-receiver runs gave four more (R17 to R20), found by reading the waveforms of ``stream`` at each corner and by rerunning the rectifier's bench with the transmitter's legs scaled, and a review of the plan as revised for them gave three (R21 to R23). The first run of the stock flow on the logic gave three more (T1 to T3), found in its timing reports at the slow and fast Liberty corners, and the logic was retimed for them. The table gives each failing case, its severity, the fix taken in the design, and the run in this project that covers it. A run named here is a bench of ``signoff/biax_tier.toml`` unless stated otherwise. A review of the signed-off receiver against a disturbed link and a fast, hot corner gave thirteen more (R24 to R27 and R34 to R36 from waveforms of ``stream`` and scratch benches, R37 to R41 and R43 from a review of the revised plan), which the disturbance work answers. R28 to R33, on timing margin, the BER and the model, belong to the timing and model work and are not in this table yet.
 
 .. list-table::
    :header-rows: 1
@@ -232,3 +232,8 @@ The plan was checked before design against concrete cases worked through its equ
      - minor
      - Both are in the lock.
      - ``model`` and ``offset`` at ff_hot
+   * - R42
+     - A flip-flop taking DOUT on the falling edge missed its setup: 38 errors in 147 bits at ss_cold.
+     - serious
+     - Capture on the next rising edge, and a 0 bypasses the SR latch.
+     - ``stream`` ``bit_errors``, ``holdopen`` ``reversal_capture``, ``flow``

@@ -815,3 +815,16 @@ Return of the carrier above the first start in the gap bench
 
 With the trim held at zero until release, the reservoir's peak after a 40 ns gap was still 45.5 mV over the first start's at ss_hot and 52.3 mV at ff_hot, against 20 mV (``signoff sim signoff/biax_tier.toml gap --corner ss_hot,ff_hot --out build/int/gap``). On ea2d19a the same bench gave 58.1 mV at ff_hot. The fast shunt path catches a full-strength link on a reservoir near 1.22 V, while the first start rises behind the rectifier's forming bias. It is open.
 
+
+DOUT capture
+------------
+
+Decisions lost in the capturing flip-flop's setup time
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+With a sky130_fd_sc_hd__dfrtn_1 on the rail taking DOUT on the falling CLK edge, the stream counted 38 errors in 147 bits at ss_cold and 38 in 151 at ss_hot, each a 0 after a 1, while DOUT read at the edge itself gave none (``signoff sim signoff/biax_tier.toml stream --corner ss_cold``, ``ss_hot``, on 6d64b23). That 0 reached DOUT 1.92 ns after the rising edge through both gates of the SR latch, inside the flip-flop's setup before the edge at 2.0 ns, which a scratch deck put at 0.5 ns at ss_cold and 1.30 V and 1.2 ns at 1.22 V. DOUT is now taken on the next rising edge, and a 0 raises the output gate straight from latch_p, which moved the latest 0 at ss_cold and 1.22 V from 2.64 to 1.84 ns and the latest 1 from 2.10 to 2.28 ns (scratch deck of the extracted core, 40-bit PRBS-7 carrier).
+
+Capture register too slow for the half period into the check
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The logic's rising-edge capture register, a resettable cell behind the gated tree's 1.6 ns, reached the falling-edge check with -0.088 ns of setup slack at ss_n40C_1v44 (``bash flow/run.sh``). Without a reset the faster cell cleared it, and scan_out then missed by 0.020 ns through its output buffer, which was 0.024 ns inside before. The outputs now leave unbuffered, which gives +0.173 ns. Clocking the register ahead of the gate was tried too and gave -0.821 ns, because the tree synthesis delayed the gate's own clock to balance the two.

@@ -23,23 +23,25 @@ The datasheet, [doc/datasheet.md](doc/datasheet.md), gives the pins, the operati
 
 Every figure of the receiver is from the schematics of the power blocks, the injector and the logic (transistors with junction areas and estimated wire loads, and in the rectifier and the clamp's shunt the resistance of two contact columns and the planned straps) and from the netlist of the drawn sense-amplifier core that signoff extracts from `build/layout/sense_amp.gds` in the same run, unless it is marked model. The lock's corners are tt (driver 1.80 V, 27 C), ss_cold and ss_hot (1.62 V, -40 and 85 C, resistors and capacitors high), ff_cold and ff_hot (1.98 V, -40 and 85 C, low). The stream's CLK phase is 2.9 ns after each bit boundary.
 
-The datasheet and the sections below that name 96bcf0c still give the figures of that sign-off run, on the circuits before the link-disturbance work. The tables that name bb2879b are from the clean-clone `.ci/run` of that commit, which was stopped after its `stream`, `testmode` and `offset` runs had finished, because the machine was shared with other simulations and the run could not end within the working session; the full sign-off of this commit is CI's.
+The datasheet and the sections below that name 96bcf0c still give the figures of that sign-off run, on the circuits before the link-disturbance work. The tables that name bb2879b are from the clean-clone `.ci/run` of that commit, which was stopped after its `stream`, `testmode` and `offset` runs had finished, or from `signoff sim` runs on its circuits. Those that name 9af9534 are `signoff sim signoff/biax_tier.toml BENCH --corner C` runs on the circuits of that commit, whose core and DOUT capture are the current ones. The full sign-off of this commit is CI's.
 
-Whole receiver over the coil, from the clean-clone `.ci/run` of bb2879b (bench `stream`, extracted core):
+DOUT is taken by a kit flip-flop on VRAIL (sky130_fd_sc_hd__dfrtp_1, with 5 fF of wire) on the rising CLK edge after each decision's own sampling edge, and the bits over the coil are read at that flip-flop's output. Whole receiver over the coil, on the circuits of 9af9534 (bench `stream`, extracted core):
 
 | Row | Limit | tt | ss_cold | ss_hot | ff_cold | ff_hot | Margin | Status |
 |---|---|---|---|---|---|---|---|---|
-| Rail minimum after release (V) | at least 1.22 | 1.289 | 1.291 | 1.292 | 1.287 | 1.284 | 64 mV (ff_hot) | met |
-| Rail maximum after release (V) | at most 1.38 | 1.337 | 1.337 | 1.334 | 1.345 | 1.357 | 23.4 mV (ff_hot) | met |
+| Rail minimum after release (V) | at least 1.22 | 1.288 | 1.290 | 1.292 | 1.286 | 1.283 | 63 mV (ff_hot) | met |
+| Rail maximum after release (V) | at most 1.38 | 1.337 | 1.337 | 1.334 | 1.346 | 1.357 | 22.7 mV (ff_hot) | met |
 | Rectifier peak from carrier-on (V) | at most 1.95 | 1.632 | 1.646 | 1.616 | 1.694 | 1.624 | 256 mV (ff_cold) | met |
-| Bit errors over the coil | 0 | 0 in 169 | 0 in 148 | 0 in 152 | 0 in 179 | 0 in 181 | | met |
+| Bit errors over the coil, at the capturing flip-flop | 0 | 0 in 168 | 0 in 147 | 0 in 151 | 0 in 178 | 0 in 180 | | met |
 | Carrier-on to reset release (ns) | at most 300 | 159 | 243 | 231 | 120 | 114 | 57 ns (ss_cold) | met |
 | First bit after release correct | 1 | 1 | 1 | 1 | 1 | 1 |  | met |
 | Rectifier switch stress, inside the contacts (V) | at most 1.95 | 1.876 | 1.849 | 1.842 | 1.916 | 1.889 | 34 mV (ff_cold) | met |
 | Reservoir minimum after release (V) | at least 1.45 | 1.541 | 1.579 | 1.498 | 1.573 | 1.496 | 46 mV (ff_hot) | met |
 | Reservoir average after release (V) | | 1.599 | 1.622 | 1.553 | 1.647 | 1.571 | | printed |
+| Latest DOUT crossing after its sampling edge (ns) | | 1.361 | 1.706 | 1.714 | 1.050 | 1.169 | | printed |
+| Earliest DOUT change after a rising edge (ns) | | 1.055 | 1.252 | 1.377 | 0.790 | 0.913 | | printed |
 
-Every rail figure is 20 mV or more inside its window at every corner. The fifth corner's switch stress was 1.962 V before this work (`stream` at ff_hot on ea2d19a). The clamp's untrimmed level now falls from about 1.62 V at -40 C to 1.55 V at 85 C at 1 mA, which lifts the hot reservoir, and its trim is held at zero until release. In 96bcf0c's stream runs a decision that follows a phase reversal from 1 to 0 reached DOUT 1.50, 1.90, 1.86 and 1.19 ns after the rising CLK edge at tt, ss_cold, ss_hot and ff_cold, against the falling edge 2.0 ns after it that captures DOUT, and this work did not change the latch path.
+Every rail figure is 20 mV or more inside its window at every corner. The fifth corner's switch stress was 1.962 V before this work (`stream` at ff_hot on ea2d19a). The clamp's untrimmed level now falls from about 1.62 V at -40 C to 1.55 V at 85 C at 1 mA, which lifts the hot reservoir, and its trim is held at zero until release. A 0 that follows a 1 raises the core's output gate straight from the StrongARM without passing the SR latch, so both reversals reach DOUT within 1.71 ns of the sampling edge in the stream, and the capturing flip-flop has the rest of the 4 ns period for its setup. The earliest change, 0.79 ns after the edge at ff_cold, is its hold budget.
 
 ![Start-up at ff_cold](doc/startup_ff_cold.png)
 
@@ -56,23 +58,24 @@ The plot is drawn by `make plots` from the waveforms of a fresh `stream` run at 
 | ss_hot | 150 / 148 / 42 / 0 / 0 / 0 / 1 / 100 | 2.8 to 3.0 ns |
 | ff_cold | 184 / 184 / 59 / 0 / 0 / 0 / 0 / 79 | 2.8 to 3.1 ns |
 
-At 2.7 and 3.2 ns the sampling edge falls near the carrier's zero crossings on either side of its peak, and at 2.5 and 2.6 ns near its trough, where nearly every decision is inverted. At 3.1 ns the slow corners' decision of a 0 after a 1 reaches DOUT after the falling edge that captures it. The bench's 2.9 ns lies in the middle of the window that every corner shares.
+At 2.7 and 3.2 ns the sampling edge falls near the carrier's zero crossings on either side of its peak, and at 2.5 and 2.6 ns near its trough, where nearly every decision is inverted. In that sweep DOUT was read at the falling CLK edge itself, on the core before its output gate was changed, and at 3.1 ns the slow corners' decision of a 0 after a 1 reached DOUT after that edge. The sweep has not been run again with the capture on the next rising edge. The bench's 2.9 ns lies in the middle of the window that every corner shared.
 
 ### Link disturbances
 
 The carrier can stop or weaken after release and return at full strength. The reset watches the reservoir as well as the rail: a tap of VRECT is compared with VREF, tripping at about 1.41 V falling and 1.435 V rising, and once armed by the release it takes RAIL_OK and rail_up low. The detector is ignored while TEST_EN is high, because the test rail only back-feeds VRECT. rail_up low re-arms the regulator's boost and its soft start, so the return is caught by a fresh start, and holds the clamp's trim at zero, so every start is caught untrimmed. The reset's upper threshold of about 1.35 V, tapped on the divider as it stands before release, withholds a release while the rail overshoots. It never takes RAIL_OK low once released, and it is ignored in test mode.
 
-Whole receiver with the carrier's supply dropped for 40 ns, 320 ns after carrier-on, from `signoff sim signoff/biax_tier.toml gap --corner ss_hot,ff_hot` on the circuits of bb2879b (extracted core; the first release matches that commit's `stream` runs to the picosecond):
+Whole receiver with the carrier's supply dropped for 40 ns, 320 ns after carrier-on, from `signoff sim signoff/biax_tier.toml gap --corner ss_hot,ff_hot` on the circuits of 9af9534 (extracted core; the first release matches that commit's `stream` runs to the picosecond, and the bits are read at the capturing flip-flop):
 
 | Row | Limit | ss_hot | ff_hot | Status |
 |---|---|---|---|---|
-| Rail minimum whenever RAIL_OK is high (V) | at least 1.22 | 1.237 | 1.235 | met |
+| Rail minimum whenever RAIL_OK is high (V) | at least 1.22 | 1.239 | 1.234 | met |
 | Rail maximum whenever RAIL_OK is high (V) | at most 1.38 | 1.336 | 1.357 | met |
-| Carrier's return to RAIL_OK high for good (ns) | at most 300 | 128 | 78 | met |
+| Carrier's return to RAIL_OK high for good (ns) | at most 300 | 129 | 78 | met |
 | First bit after the re-release correct | 1 | 1 | 1 | met |
+| Bit errors after the re-release | | 0 in 126 | 0 in 139 | printed |
 | Reservoir peak after the return (V) | at most 1.95 | 1.611 | 1.658 | met |
 | Switch stress from the gap on (V) | at most 1.95 | 1.837 | 1.896 | met |
-| Reservoir peak after the return over the first start's (mV) | at most 20 | 45.5 | 52.3 | unmet, pending |
+| Reservoir peak after the return over the first start's (mV) | at most 20 | 45.7 | 52.6 | unmet, pending |
 
 The return's excess is the fast shunt path catching a full-strength link on a reservoir that the gap has left near 1.22 V, where the first start, with the rectifier's bias still forming, rises more slowly. The trim plays no part. On ea2d19a, before this work, the same bench gave 58.1 mV at ff_hot, with RAIL_OK held high through the gap until the rail fell to 1.06 V and a rail of 1.472 V while it was high (`signoff sim signoff/biax_tier.toml gap --corner ff_hot`). It is listed in signoff/pending.
 
@@ -99,15 +102,17 @@ With VREF late the reset waits for VREF, but at ff_hot it released with the rail
 
 ### Blocks and special cases
 
-C is each of the five corners. The run column names the run that gave each figure: CI is the clean-clone `.ci/run` of bb2879b (stopped after `offset`, see above), bb2879b a `signoff sim signoff/biax_tier.toml BENCH --corner C` run on that commit's circuits, and 96bcf0c the sign-off run of that commit, on circuits that this work has since changed, whose figures stand until CI's run of this commit replaces them. The netlist column says which benches hold the drawn core's extracted netlist.
+C is each of the five corners. The run column names the run that gave each figure: 9af9534 and bb2879b are `signoff sim signoff/biax_tier.toml BENCH --corner C` runs on that commit's circuits, and 96bcf0c the sign-off run of that commit, on circuits that later work has changed, whose figures stand until CI's run of this commit replaces them. The netlist column says which benches hold the drawn core's extracted netlist.
 
 | Row | Limit | Result over the corners | Bench | Run | Netlist | Status |
 |---|---|---|---|---|---|---|
-| Loopback errors, read on the scan pins | 0 | 0 at every corner, 143 to 159 bits checked by the logic, the pattern shifted in on SCAN_IN back behind both counts | `testmode` | CI | extracted core, schematic elsewhere | met |
-| Test-mode release (ns) | at most 300 | 54 to 121 | `testmode` | CI | extracted core, schematic elsewhere | met |
-| Offset sigma, 30 seeds (mV) | at most 8 | 4.24 to 4.57 over the five corners | `offset --samples 30` | bb2879b | extracted core | met |
-| First bit after the input hold opens, four carrier phases | 1 | 1 at every corner and phase | `holdopen` | bb2879b | extracted core | met |
-| Input residual when the hold opens (mV) | within 10 | -3.49 to 4.21 | `holdopen` | bb2879b | extracted core | met |
+| Loopback errors, read on the scan pins | 0 | 0 at every corner, 143 to 159 bits checked by the logic, the pattern shifted in on SCAN_IN back behind both counts | `testmode` | 9af9534 | extracted core, schematic elsewhere | met |
+| Test-mode release (ns) | at most 300 | 54 to 121 | `testmode` | 9af9534 | extracted core, schematic elsewhere | met |
+| Offset sigma, 30 seeds (mV) | at most 8 | 3.65 to 4.00 over the five corners | `offset --samples 30` | 9af9534 | extracted core | met |
+| First bit after the input hold opens, four carrier phases, taken on the next rising edge | 1 | 1 at every corner and phase | `holdopen` | 9af9534 | extracted core | met |
+| A 0 after a 1 and a 1 after a 0 with the core at the corner's rail (1.22 V slow, 1.38 V fast), each taken on the next rising edge | 1 | 1 at every corner and phase | `holdopen` | 9af9534 | extracted core | met |
+| Later of the two reversals' DOUT crossings after the sampling edge, at the corner's rail (ns) | | 0.92 (ff_cold) to 2.04 (ss_cold) | `holdopen` | 9af9534 | extracted core | printed |
+| Input residual when the hold opens (mV) | within 10 | -3.80 to 3.96 | `holdopen` | 9af9534 | extracted core | met |
 | Quiescent current, tt (uA) | at most 180 | 166.6 | `quiescent` | a run during the reset's design, not on bb2879b's exact circuits | extracted core, schematic elsewhere | met, 13.4 uA margin |
 | VREF pin current, tt (uA) | | 0.014 | `quiescent` | the same run | extracted core, schematic elsewhere | printed |
 | Rail under mismatch, 3 sigma of 30 seeds, tt (V) | 1.22 to 1.38 | 1.290 to 1.310 | `regulation --samples 30` | 96bcf0c | schematic | met |
@@ -126,7 +131,7 @@ C is each of the five corners. The run column names the run that gave each figur
 | Power chain from a link stand-in, rail after release (V) | 1.22 to 1.38 | 1.296 to 1.342 | `sequence` | bb2879b | schematic | met |
 | Power delivered at 1.30 V, tt, 1.98 V driver (mW, stretch) | at least 1 | 3.74, at the end of the load ramp to 3 mA, where the rail was still in its window | `power` | 96bcf0c | extracted core, schematic elsewhere | met |
 
-The drawn core has its own configuration, `signoff/sense_amp.toml`, of kind analog, with DRC, LVS and the offset row at tt on the extracted netlist. `signoff run signoff/sense_amp.toml` on the core of bb2879b, whose input hold switches sit in an n-well of their own on VREF, ended with SIGNOFF PASS: zero DRC errors, an LVS match, the extraction, the offset row met at tt (4.42 mV) and its planted layout fault caught. The layout is 60.055 x 56.75 um and is drawn by `layout/sense_amp.py`, which `make layout` runs.
+The drawn core has its own configuration, `signoff/sense_amp.toml`, of kind analog, with DRC, LVS and the offset row at tt on the extracted netlist. `signoff run signoff/sense_amp.toml` on the core of 9af9534, whose output gate is a three-input NAND of the SR latch's decision, latch_p and RAIL_OK with a tied-off twin of its latch_p inputs on latch_n, ended with SIGNOFF PASS: zero DRC errors, an LVS match, the extraction, the offset row met at tt (3.81 mV) and its planted layout fault caught. The layout is 61.295 x 56.75 um and is drawn by `layout/sense_amp.py`, which `make layout` runs.
 
 ![Sense-amplifier core](doc/sense_amp_layout.png)
 
@@ -134,7 +139,7 @@ Each bench was also run once outside the lock's corners, at crossings of process
 
 ### Link model and BER
 
-`python3 -m model bench` (bench `model`, `make model` at every corner) fits the link model at each corner from block runs that it makes itself through the corner's models and netlists, and prints the rail minimum of the 127-bit stream, the same minimum over a 10,000-bit PRBS stream, the long stream's ripple and the BER. Its 127-bit start-up runs the power blocks and the drawn core as transistors, fed by the fitted link current, and the 10,000-bit stream, the ripple and the BER are Python equations. Figures from the same sign-off run:
+`python3 -m model bench` (bench `model`, `make model` at every corner) fits the link model at each corner from block runs that it makes itself through the corner's models and netlists, and prints the rail minimum of the 127-bit stream, the same minimum over a 10,000-bit PRBS stream, the long stream's ripple and the BER. Its 127-bit start-up runs the power blocks and the drawn core as transistors, fed by the fitted link current, and the 10,000-bit stream, the ripple and the BER are Python equations. Figures from the sign-off run of 96bcf0c:
 
 | Figure | tt | ss_cold | ss_hot | ff_cold | Limit | Status |
 |---|---|---|---|---|---|---|
@@ -152,17 +157,17 @@ The BER is an estimate, because ngspice has no periodic noise analysis. The sign
 
 ### Logic
 
-The test-mode logic is checked by its own self-checking bench in Icarus (`python3 -m biax.logic_bench`, bench `logic`) around a reference model of the logic, with a reset test that counts every output found unknown after reset. It goes through the kit's stock OpenROAD flow on sky130hd by `flow/run.sh` (bench `flow`, `make flow`), timed at ss_n40C_1v44, the slower of ss_n40C_1v44 and ss_100C_1v40 for this design, and at ff_n40C_1v56, with a 5 % derate. DOUT and INJ are constrained against the CLK pin, and SCAN_OUT against the falling edge at which the tester strobes it. The clock gate is the kit's integrated clock-gate cell. Figures from the same sign-off run:
+The test-mode logic is checked by its own self-checking bench in Icarus (`python3 -m biax.logic_bench`, bench `logic`) around a reference model of the logic, with a reset test that counts every output found unknown after reset. It goes through the kit's stock OpenROAD flow on sky130hd by `flow/run.sh` (bench `flow`, `make flow`), timed at ss_n40C_1v44, the slower of ss_n40C_1v44 and ss_100C_1v40 for this design, and at ff_n40C_1v56, with a 5 % derate. DOUT and INJ are constrained against the CLK pin, and SCAN_OUT against the falling edge at which the tester strobes it. The logic takes DOUT on the rising edge after its decision, as a flip-flop outside the macro does, into a register without reset that feeds the falling-edge check, and the flow pads DOUT's path for hold behind the gated tree's latency. The outputs are driven straight from their registers. The clock gate is the kit's integrated clock-gate cell. Figures of 9af9534 (`python3 -m biax.logic_bench` and `bash flow/run.sh`):
 
 | Row | Limit | Result | Status |
 |---|---|---|---|
 | Bench failures | 0 | 0 | met |
-| Outputs compared | at least 127 | 12735 | met |
+| Outputs compared | at least 127 | 13095 | met |
 | Outputs unknown after reset | 0 | 0 | met |
-| Setup slack, ss_n40C_1v44 (ns) | at least 0 | 0.072 | met |
-| Hold slack, ss_n40C_1v44 (ns) | at least 0 | 0.449 | met |
-| Setup slack, ff_n40C_1v56 (ns) | at least 0 | 0.068 | met |
-| Hold slack, ff_n40C_1v56 (ns) | at least 0 | 0.143 | met |
+| Setup slack, ss_n40C_1v44 (ns) | at least 0 | 0.173 | met |
+| Hold slack, ss_n40C_1v44 (ns) | at least 0 | 0.509 | met |
+| Setup slack, ff_n40C_1v56 (ns) | at least 0 | 0.794 | met |
+| Hold slack, ff_n40C_1v56 (ns) | at least 0 | 0.154 | met |
 | Route violations | 0 | 0 | met |
 
 ### Planted faults
@@ -181,7 +186,7 @@ The coupling fault drops the model's sampled signal from about 220 mV to about 4
 
 ### Summary
 
-`signoff run signoff/biax_tier.toml` and `signoff run signoff/sense_amp.toml` on 96bcf0c both ended with SIGNOFF PASS. On this commit every row of the lock is met at every corner, ff_hot included, in every run named above, and `signoff/pending` lists what is open: the return's reservoir excess in `gap` (45.5 and 52.3 mV against 20 mV) and the three crossings outside the lock. The full sign-off of this commit is CI's, and `.ci/run` prints each run's time after each configuration.
+`signoff run signoff/biax_tier.toml` and `signoff run signoff/sense_amp.toml` on 96bcf0c both ended with SIGNOFF PASS. On this commit every row of the lock is met at every corner, ff_hot included, in every run named above, and `signoff/pending` lists what is open: the return's reservoir excess in `gap` (45.7 and 52.6 mV against 20 mV) and the three crossings outside the lock. The full sign-off of this commit is CI's, and `.ci/run` prints each run's time after each configuration.
 
 ## Setting up
 

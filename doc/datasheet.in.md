@@ -92,6 +92,6 @@ Bit errors of the stream against the CLK phase at each corner ({phase_run}, `str
 
 ## Layout
 
-The sense-amplifier core is drawn by a klayout.db script (`make layout`), 60 x 56.75 um. The input pair is split into fingers in a common centroid with dummies at its ends, and the coupling and load capacitors and the bias resistors are placed as mirror pairs.
+The sense-amplifier core is drawn by a klayout.db script (`make layout`), 61.3 x 56.75 um. The input pair is split into fingers in a common centroid with dummies at its ends, and the coupling and load capacitors and the bias resistors are placed as mirror pairs.
 
 ![Sense-amplifier core](sense_amp_layout.png)

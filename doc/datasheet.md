@@ -30,7 +30,7 @@ The receive coil is tuned to 1 GHz by a MIM capacitor. A cross-coupled CMOS rect
 | VREF | analog in | 0.90 V | Reference for the regulator, clamp, reset and amplifier inputs; drives gates only and draws under 1 uA in every state |
 | VSS | ground | 0 V | |
 | CLK | in | VRAIL | 250 MHz sampling clock, rising at the carrier peak |
-| DOUT | out | VRAIL | Recovered data, low while RAIL_OK is low |
+| DOUT | out | VRAIL | Recovered data, low while RAIL_OK is low. A flip-flop on VRAIL takes each decision on the rising CLK edge after its own sampling edge. At the slow corners DOUT crosses half the rail at most 1.71 ns after the sampling edge at the CLK pin in the stream, and 2.04 ns for either reversal with the rail at 1.22 V. It changes no earlier than 0.79 ns after a rising edge in the stream. The load is 5 fF and the D input of one sky130_fd_sc_hd__dfrtp_1 (`stream` and `holdopen` on 9af9534, extracted core) |
 | RAIL_OK | out | VRAIL | High once the rail is good; low again when the reservoir falls under about 1.41 V, outside test mode |
 | TEST_EN | in | VRAIL | Test mode; low holds the logic in reset with its clock gated off |
 | SCAN_EN, SCAN_IN | in | VRAIL | Scan control |
@@ -155,6 +155,6 @@ Bit errors of the stream against the CLK phase at each corner (`make phase`, tt 
 
 ## Layout
 
-The sense-amplifier core is drawn by a klayout.db script (`make layout`), 60 x 56.75 um. The input pair is split into fingers in a common centroid with dummies at its ends, and the coupling and load capacitors and the bias resistors are placed as mirror pairs.
+The sense-amplifier core is drawn by a klayout.db script (`make layout`), 61.3 x 56.75 um. The input pair is split into fingers in a common centroid with dummies at its ends, and the coupling and load capacitors and the bias resistors are placed as mirror pairs.
 
 ![Sense-amplifier core](sense_amp_layout.png)
