@@ -23,6 +23,7 @@ rclock clock clk 50
 * rising clk edge after its own sampling edge
 cdout dout 0 5f
 xcapture clk dout vrail 0 0 vrail vrail dout_captured sky130_fd_sc_hd__dfrtp_1
+
 vtest test_en 0 0
 vscan_enable scan_en 0 0
 vscan_in scan_in 0 0

@@ -53,7 +53,6 @@ echo "hold_residual_mv = $&hold_residual_mv"
 
 * first decision after release, a one, then a zero after a one and a one after a zero
 * each is read at the flop's output on the second rising edge after its own
-meas tran t_first when v(clk)=v(half) rise=1 from={t_open}
 meas tran t_second when v(clk)=v(half) rise=2 from={t_open}
 meas tran t_third when v(clk)=v(half) rise=3 from={t_open}
 meas tran t_read_second when v(clk)=v(half) rise=4 from={t_open}

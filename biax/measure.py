@@ -69,6 +69,11 @@ def value_at(time, signal, when):
     return float(np.interp(when, time, signal))
 
 
+def high(time, signal, rail, when):
+    """Whether a logic signal on the rail reads 1 at `when`: above half the rail there."""
+    return int(value_at(time, signal, when) > 0.5 * value_at(time, rail, when))
+
+
 def release_time(time, rail_ok, rail, rail_floor=1.0):
     """First rise of rail_ok through half the rail, once the rail is above rail_floor."""
     difference = rail_ok - 0.5 * rail
@@ -93,9 +98,7 @@ def decisions(time, clock, dout, captured, rail, after):
     rising = rising[rising > after]
     result = []
     for edge, capture, read in zip(rising, rising[1:], rising[2:]):
-        held = value_at(time, captured, read) > 0.5 * value_at(time, rail, read)
-        level = value_at(time, dout, capture) > 0.5 * value_at(time, rail, capture)
-        result.append((float(edge), int(held), int(level)))
+        result.append((float(edge), high(time, captured, rail, read), high(time, dout, rail, capture)))
     return result
 
 
@@ -198,7 +201,7 @@ def scan_levels(time, clock, scan_enable, rail, signals, count):
     samples = falling[falling > starts[0]][:count]
     if len(samples) < count:
         raise MeasureError("the run ends before the chain is shifted out")
-    return [[int(value_at(time, signal, when) > 0.5 * value_at(time, rail, when)) for when in samples]
+    return [[high(time, signal, rail, when) for when in samples]
             for signal in signals]
 
 

@@ -35,14 +35,14 @@ def stream_table(release=100e-9, end=400e-9, flips=(), rail_dips=(), clock_delay
     clock = square(time, 4e-9, clock_delay, 1.30)
     bits = prbs7(int(end / 4e-9) + 2)
     dout = np.zeros_like(time)
+    rising = np.arange(clock_delay, end, 4e-9)
     level = 0
-    for edge in np.arange(clock_delay, end, 4e-9):
+    for edge in rising:
         index = int((edge - measure.SAMPLE_LAG_S) // 4e-9)
         value = bits[index] ^ (index in flips)
         if value != level:
             dout[time > edge + (rise_delay if value else fall_delay)] = value * 1.30
             level = value
-    rising = np.arange(clock_delay, end, 4e-9)
     rectified = np.full_like(time, 1.80)
     rectified[np.abs(time - 20e-9) < 1e-9] = 1.93
     for when, depth in rect_dips:
