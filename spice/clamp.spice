@@ -23,13 +23,16 @@ xtop sense tap vss sky130_fd_pr__res_high_po w=0.35 l=861
 xbottom tap vss vss sky130_fd_pr__res_high_po w=0.35 l=1139
 
 * trim integrator, rising while the tap is under vref
-* the tail runs only while the shunt conducts, so a weak link cannot wind the trim up
+* the tail runs only while the drive nears the shunt's threshold, so a weak link cannot wind the trim up
 xinput tapside vref common vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xreference integral tap common vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xmirror tapside tapside sense sense sky130_fd_pr__pfet_01v8_lvt w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xoutput integral tapside sense sense sky130_fd_pr__pfet_01v8_lvt w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xtail common vref enabled vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xconducting enabled drive vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
+* l=2 caps the tail, whose current reaches the gate node through the clear switch while rail_up is low
+xtail common vref enabled vss sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* four times the diode, so the trim runs on until the drive is well under the diode's threshold and
+* leaves less detector current standing in xdead
+xconducting enabled drive vss vss sky130_fd_pr__nfet_01v8 w=12 l=0.15 ad=3.48 as=3.48 pd=24.58 ps=24.58
 xintegral integral vss sky130_fd_pr__cap_mim_m3_1 w=11 l=11
 
 * trim clear
