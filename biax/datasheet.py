@@ -24,6 +24,12 @@ RECT_LIMIT_V = 1.95
 CORE = "sense_amp"
 SOURCES = {"model": "model", "logic": "RTL in Icarus", "flow": "place and route"}
 
+# the conditions of a row whose limit file states only what it measures
+ROW_CONDITIONS = {
+    "quiescent": "VRECT held at 1.55 V, carrier off with both coils attached, CLK running at 250 MHz, and the "
+                 "clamp's trim where a start at that level leaves it 10 us after rail_up rises",
+}
+
 PLOT_SIZE = (6.0, 3.6)
 PLOT_DPI = 100
 
@@ -144,6 +150,8 @@ def results_table(specs, values, extracted):
     for spec in specs:
         entries = values.get(spec["name"])
         about = spec.get("about", spec["name"])
+        if spec["name"] in ROW_CONDITIONS:
+            about = f"{about}; {ROW_CONDITIONS[spec['name']]}"
         if not entries:
             missing.append(spec["name"])
             lines.append(f"| {about} | {limit_text(spec)} | | | | {spec.get('unit', '')} | "

@@ -237,3 +237,8 @@ The plan was checked before design against concrete cases worked through its equ
      - serious
      - Capture on the next rising edge, and a 0 bypasses the SR latch.
      - ``stream`` ``bit_errors``, ``holdopen`` ``reversal_capture``, ``flow``
+   * - R21b
+     - With the clamp's trim where a start at 1.55 V leaves it, the quiescent current read 183.1 uA at tt.
+     - minor
+     - Trim enable four times wider, 2 um tail: 175.2 uA.
+     - ``quiescent``

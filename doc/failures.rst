@@ -828,3 +828,24 @@ Capture register too slow for the half period into the check
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
 The logic's rising-edge capture register, a resettable cell behind the gated tree's 1.6 ns, reached the falling-edge check with -0.088 ns of setup slack at ss_n40C_1v44 (``bash flow/run.sh``). Without a reset the faster cell cleared it, and scan_out then missed by 0.020 ns through its output buffer, which was 0.024 ns inside before. The outputs now leave unbuffered, which gives +0.173 ns. Clocking the register ahead of the gate was tried too and gave -0.821 ns, because the tree synthesis delayed the gate's own clock to balance the two.
+
+
+Quiescent current with the clamp's trim as a start leaves it
+--------------------------------------------------------------
+
+Detector current left standing by the trim
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+``quiescent`` let the DC operating point set the clamp's trim integrator, at 1.52 V, and read 167.85 uA at tt. It now takes the trim from a copy of the clamp held at 1.55 V from the start, 10 us after rail_up rises, and on 22b82ad's circuits it read 183.06 uA with the trim at 1.052 V (``signoff sim signoff/biax_tier.toml quiescent --corner tt`` on ea9db43). The trim rises only while its enable, a transistor on the shunt's drive like the diode, conducts, so it stopped with the drive at 0.35 V and 41 uA of detector current standing in xdead; with the trim at 1.2 V the detector falls to about 20 uA.
+
+Clamp changes that worsened a listed miss
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+Each attempt was judged against a tenth of each listed miss's distance from its limit, from 22b82ad's 2.0057 V in ``rectifier`` at ff_cold_high, 1.4438 V reservoir minimum in ``stream`` at fs_hot (both ``signoff sim benches/crossed.toml``) and 45.7 and 52.6 mV in ``gap``. A low-threshold enable gave 2.0226 V, because its full tail reaches the gate node through the clear switch while rail_up is low and raises the level at the start. A dead resistor 1.5 times longer, with the detector and diode two thirds as wide, gave 1.4396 V, 61.3 mV at ff_hot and a clamp phase margin of 45.6 deg at ff_cold, because its drive node is 1.5 times slower. A regular enable four times wider gave 2.0244 V. The low-threshold enable with its tail 8 or 3 um long gave 1.4406 and 1.4427 V, and the wider regular enable with a 3 um tail 1.4426 V, because a weaker tail trims the hot start more slowly. Turning the tail off while rail_up is low, with either enable, gave 1.981 V but 1.432 V, so the same current into the gate node lifts the hot start. Each was run on 22b82ad with only that change to spice/clamp.spice.
+
+The kept clamp has the regular enable four times wider and a 2 um tail: 2.0033 V, 1.4445 V, and 44.2 and 51.0 mV (``signoff sim ... rectifier --corner ff_cold_high``, ``stream --corner fs_hot``, ``gap --corner ss_hot,ff_hot`` on 74bf99f), with 1.9915 and 1.9906 V in the streams at ff_cold_high and sf_cold and 1.9973 V in ``rectifier`` at sf_cold against 1.9919, 1.9903 and 1.9974 V before, and ``quiescent`` gives 175.22 uA. The low-threshold enable with a 2 um tail met the same bound (2.0023 and 1.4440 V) but was not kept: its threshold moves from the diode's across the corners, and in a scratch deck of the clamp alone held at 1.55 V for 1 ms at ff_cold it raised the detector's gate, and with it the level, by 47 mV where the kept clamp raises it by 0.5 mV. Held at 1.57 V for 1 ms the kept clamp raises it by 37 mV at ff_cold and 28 mV at ss_cold, against 32 and 6 mV before; no bench holds a weak link that long.
+
+Quiescent window inside the rail's settling
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+With the kept clamp the 400 ns run read 179.98 uA over 300 to 400 ns, because the rail was still rising from CLK's start (1.296 V against 1.302 V settled) and its capacitor's charge came through VRECT. The same deck run for 1 us read 175.2 to 176.0 uA in every 100 ns window from 400 ns on, and 183.1 to 183.6 uA on 22b82ad's clamp (scratch copies of the bench's run folders). The run now lasts 600 ns and averages the last 100 ns.

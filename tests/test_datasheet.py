@@ -3,7 +3,7 @@ from pathlib import Path
 import pytest
 
 from biax.datasheet import (DatasheetError, core_benches, corner_of, deck_text, dout_timing, holds_cell, read_values,
-                            spread, status_text)
+                            results_table, spread, status_text)
 
 CASES = Path(__file__).resolve().parent / "cases" / "datasheet"
 
@@ -36,6 +36,18 @@ def test_status_against_limits():
     assert status_text({"min": 1.22, "max": 1.38}, 1.21, 1.37) == "missed"
     assert status_text({"max": 1.38}, 1.0, 1.39) == "missed"
     assert status_text({"min": 1.0, "stretch": True}, 1.5, 1.5) == "met (stretch)"
+
+
+def test_quiescent_row_names_its_conditions():
+    specs = [{"name": "quiescent", "figure": "quiescent.iq_ua", "max": 180, "unit": "uA", "about": "quiescent current"},
+             {"name": "rail_min", "figure": "stream.rail_min", "min": 1.22, "unit": "V", "about": "rail minimum"}]
+    values = {"quiescent": [("tt", 183.3, "uA")], "rail_min": [("tt", 1.28, "V")]}
+    lines, missing = results_table(specs, values, set())
+    assert missing == []
+    assert lines[2].startswith("| quiescent current; VRECT held at 1.55 V, carrier off")
+    assert "CLK running" in lines[2] and "10 us after rail_up rises" in lines[2]
+    assert "| 183.3 |" in lines[2] and lines[2].endswith("| missed |")
+    assert lines[3].startswith("| rail minimum | at least 1.22 |")
 
 
 def test_dout_timing_of_the_slow_corners():

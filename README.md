@@ -23,25 +23,25 @@ The datasheet, [doc/datasheet.md](doc/datasheet.md), gives the pins, the operati
 
 Every figure of the receiver is from the schematics of the power blocks, the injector and the logic (transistors with junction areas and estimated wire loads, and in the rectifier and the clamp's shunt the resistance of two contact columns and the planned straps) and from the netlist of the drawn sense-amplifier core that signoff extracts from `build/layout/sense_amp.gds` in the same run, unless it is marked model. The lock's corners are tt (driver 1.80 V, 27 C), ss_cold and ss_hot (1.62 V, -40 and 85 C, resistors and capacitors high), ff_cold and ff_hot (1.98 V, -40 and 85 C, low). The stream's CLK phase is 2.9 ns after each bit boundary.
 
-The datasheet and the sections below that name 96bcf0c still give the figures of that sign-off run, on the circuits before the link-disturbance work. The tables that name bb2879b are from the clean-clone `.ci/run` of that commit, which was stopped after its `stream`, `testmode` and `offset` runs had finished, or from `signoff sim` runs on its circuits. Those that name 9af9534 are `signoff sim signoff/biax_tier.toml BENCH --corner C` runs on the circuits of that commit, whose core and DOUT capture are the current ones. The full sign-off of this commit is CI's.
+The datasheet and the sections below that name 96bcf0c still give the figures of that sign-off run, on the circuits before the link-disturbance work. The tables that name bb2879b are from the clean-clone `.ci/run` of that commit, which was stopped after its `stream`, `testmode` and `offset` runs had finished, or from `signoff sim` runs on its circuits. Those that name 9af9534 or 74bf99f are `signoff sim signoff/biax_tier.toml BENCH --corner C` runs on the circuits of that commit. The core and DOUT capture of 9af9534 are the current ones, and 74bf99f has the current circuits throughout; the benches named with 9af9534 alone (`offset`, `holdopen`) were not run again on 74bf99f, whose only change, the clamp's trim, lies outside both. The full sign-off of this commit is CI's.
 
-DOUT is taken by a kit flip-flop on VRAIL (sky130_fd_sc_hd__dfrtp_1, with 5 fF of wire) on the rising CLK edge after each decision's own sampling edge, and the bits over the coil are read at that flip-flop's output. Whole receiver over the coil, on the circuits of 9af9534 (bench `stream`, extracted core):
+DOUT is taken by a kit flip-flop on VRAIL (sky130_fd_sc_hd__dfrtp_1, with 5 fF of wire) on the rising CLK edge after each decision's own sampling edge, and the bits over the coil are read at that flip-flop's output. Whole receiver over the coil, on the circuits of 74bf99f (bench `stream`, extracted core):
 
 | Row | Limit | tt | ss_cold | ss_hot | ff_cold | ff_hot | Margin | Status |
 |---|---|---|---|---|---|---|---|---|
-| Rail minimum after release (V) | at least 1.22 | 1.288 | 1.290 | 1.292 | 1.286 | 1.283 | 63 mV (ff_hot) | met |
-| Rail maximum after release (V) | at most 1.38 | 1.337 | 1.337 | 1.334 | 1.346 | 1.357 | 22.7 mV (ff_hot) | met |
-| Rectifier peak from carrier-on (V) | at most 1.95 | 1.632 | 1.646 | 1.616 | 1.694 | 1.624 | 256 mV (ff_cold) | met |
+| Rail minimum after release (V) | at least 1.22 | 1.288 | 1.290 | 1.288 | 1.286 | 1.283 | 63 mV (ff_hot) | met |
+| Rail maximum after release (V) | at most 1.38 | 1.337 | 1.337 | 1.334 | 1.346 | 1.357 | 23.0 mV (ff_hot) | met |
+| Rectifier peak from carrier-on (V) | at most 1.95 | 1.634 | 1.646 | 1.610 | 1.693 | 1.622 | 257 mV (ff_cold) | met |
 | Bit errors over the coil, at the capturing flip-flop | 0 | 0 in 168 | 0 in 147 | 0 in 151 | 0 in 178 | 0 in 180 | | met |
-| Carrier-on to reset release (ns) | at most 300 | 159 | 243 | 231 | 120 | 114 | 57 ns (ss_cold) | met |
+| Carrier-on to reset release (ns) | at most 300 | 159 | 243 | 230 | 120 | 114 | 57 ns (ss_cold) | met |
 | First bit after release correct | 1 | 1 | 1 | 1 | 1 | 1 |  | met |
-| Rectifier switch stress, inside the contacts (V) | at most 1.95 | 1.876 | 1.849 | 1.842 | 1.916 | 1.889 | 34 mV (ff_cold) | met |
-| Reservoir minimum after release (V) | at least 1.45 | 1.541 | 1.579 | 1.498 | 1.573 | 1.496 | 46 mV (ff_hot) | met |
-| Reservoir average after release (V) | | 1.599 | 1.622 | 1.553 | 1.647 | 1.571 | | printed |
-| Latest DOUT crossing after its sampling edge (ns) | | 1.361 | 1.706 | 1.714 | 1.050 | 1.169 | | printed |
-| Earliest DOUT change after a rising edge (ns) | | 1.055 | 1.252 | 1.377 | 0.790 | 0.913 | | printed |
+| Rectifier switch stress, inside the contacts (V) | at most 1.95 | 1.877 | 1.849 | 1.837 | 1.916 | 1.888 | 34 mV (ff_cold) | met |
+| Reservoir minimum after release (V) | at least 1.45 | 1.541 | 1.577 | 1.501 | 1.571 | 1.496 | 46 mV (ff_hot) | met |
+| Reservoir average after release (V) | | 1.599 | 1.621 | 1.558 | 1.647 | 1.570 | | printed |
+| Latest DOUT crossing after its sampling edge (ns) | | 1.361 | 1.705 | 1.730 | 1.050 | 1.169 | | printed |
+| Earliest DOUT change after a rising edge (ns) | | 1.055 | 1.251 | 1.379 | 0.790 | 0.913 | | printed |
 
-Every rail figure is 20 mV or more inside its window at every corner. The fifth corner's switch stress was 1.962 V before this work (`stream` at ff_hot on ea2d19a). The clamp's untrimmed level now falls from about 1.62 V at -40 C to 1.55 V at 85 C at 1 mA, which lifts the hot reservoir, and its trim is held at zero until release. A 0 that follows a 1 raises the core's output gate straight from the StrongARM without passing the SR latch, so both reversals reach DOUT within 1.71 ns of the sampling edge in the stream, and the capturing flip-flop has the rest of the 4 ns period for its setup. The earliest change, 0.79 ns after the edge at ff_cold, is its hold budget.
+Every rail figure is 20 mV or more inside its window at every corner. The fifth corner's switch stress was 1.962 V before this work (`stream` at ff_hot on ea2d19a). The clamp's untrimmed level now falls from about 1.62 V at -40 C to 1.55 V at 85 C at 1 mA, which lifts the hot reservoir, and its trim is held at zero until release. A 0 that follows a 1 raises the core's output gate straight from the StrongARM without passing the SR latch, so both reversals reach DOUT within 1.73 ns of the sampling edge in the stream, and the capturing flip-flop has the rest of the 4 ns period for its setup. The earliest change, 0.79 ns after the edge at ff_cold, is its hold budget.
 
 ![Start-up at ff_cold](doc/startup_ff_cold.png)
 
@@ -64,20 +64,20 @@ At 2.7 and 3.2 ns the sampling edge falls near the carrier's zero crossings on e
 
 The carrier can stop or weaken after release and return at full strength. The reset watches the reservoir as well as the rail: a tap of VRECT is compared with VREF, tripping at about 1.41 V falling and 1.435 V rising, and once armed by the release it takes RAIL_OK and rail_up low. The detector is ignored while TEST_EN is high, because the test rail only back-feeds VRECT. rail_up low re-arms the regulator's boost and its soft start, so the return is caught by a fresh start, and holds the clamp's trim at zero, so every start is caught untrimmed. The reset's upper threshold of about 1.35 V, tapped on the divider as it stands before release, withholds a release while the rail overshoots. It never takes RAIL_OK low once released, and it is ignored in test mode.
 
-Whole receiver with the carrier's supply dropped for 40 ns, 320 ns after carrier-on, from `signoff sim signoff/biax_tier.toml gap --corner ss_hot,ff_hot` on the circuits of 9af9534 (extracted core; the first release matches that commit's `stream` runs to the picosecond, and the bits are read at the capturing flip-flop):
+Whole receiver with the carrier's supply dropped for 40 ns, 320 ns after carrier-on, from `signoff sim signoff/biax_tier.toml gap --corner ss_hot,ff_hot` on the circuits of 74bf99f (extracted core; the first release matches that commit's `stream` runs to the picosecond, and the bits are read at the capturing flip-flop):
 
 | Row | Limit | ss_hot | ff_hot | Status |
 |---|---|---|---|---|
-| Rail minimum whenever RAIL_OK is high (V) | at least 1.22 | 1.239 | 1.234 | met |
-| Rail maximum whenever RAIL_OK is high (V) | at most 1.38 | 1.336 | 1.357 | met |
-| Carrier's return to RAIL_OK high for good (ns) | at most 300 | 129 | 78 | met |
+| Rail minimum whenever RAIL_OK is high (V) | at least 1.22 | 1.238 | 1.234 | met |
+| Rail maximum whenever RAIL_OK is high (V) | at most 1.38 | 1.335 | 1.357 | met |
+| Carrier's return to RAIL_OK high for good (ns) | at most 300 | 128 | 78 | met |
 | First bit after the re-release correct | 1 | 1 | 1 | met |
 | Bit errors after the re-release | | 0 in 126 | 0 in 139 | printed |
-| Reservoir peak after the return (V) | at most 1.95 | 1.611 | 1.658 | met |
-| Switch stress from the gap on (V) | at most 1.95 | 1.837 | 1.896 | met |
-| Reservoir peak after the return over the first start's (mV) | at most 20 | 45.7 | 52.6 | unmet, pending |
+| Reservoir peak after the return (V) | at most 1.95 | 1.618 | 1.659 | met |
+| Switch stress from the gap on (V) | at most 1.95 | 1.845 | 1.900 | met |
+| Reservoir peak after the return over the first start's (mV) | at most 20 | 44.2 | 51.0 | unmet, pending |
 
-The return's excess is the fast shunt path catching a full-strength link on a reservoir that the gap has left near 1.22 V, where the first start, with the rectifier's bias still forming, rises more slowly. The trim plays no part. On ea2d19a, before this work, the same bench gave 58.1 mV at ff_hot, with RAIL_OK held high through the gap until the rail fell to 1.06 V and a rail of 1.472 V while it was high (`signoff sim signoff/biax_tier.toml gap --corner ff_hot`). It is listed in signoff/pending.
+The return's excess is the fast shunt path catching a full-strength link on a reservoir that the gap has left near 1.22 V, where the first start, with the rectifier's bias still forming, rises more slowly. The trim is held at zero through the return. On ea2d19a, before this work, the same bench gave 58.1 mV at ff_hot, with RAIL_OK held high through the gap until the rail fell to 1.06 V and a rail of 1.472 V while it was high (`signoff sim signoff/biax_tier.toml gap --corner ff_hot`). It is listed in signoff/pending.
 
 The power chain alone, in `sequence` with its link stand-in (schematic, `signoff sim signoff/biax_tier.toml sequence --corner C` on the circuits of bb2879b), over the five corners:
 
@@ -102,19 +102,19 @@ With VREF late the reset waits for VREF, but at ff_hot it released with the rail
 
 ### Blocks and special cases
 
-C is each of the five corners. The run column names the run that gave each figure: 9af9534 and bb2879b are `signoff sim signoff/biax_tier.toml BENCH --corner C` runs on that commit's circuits, and 96bcf0c the sign-off run of that commit, on circuits that later work has changed, whose figures stand until CI's run of this commit replaces them. The netlist column says which benches hold the drawn core's extracted netlist.
+C is each of the five corners. The run column names the run that gave each figure: 74bf99f, 9af9534 and bb2879b are `signoff sim signoff/biax_tier.toml BENCH --corner C` runs on that commit's circuits, and 96bcf0c the sign-off run of that commit, on circuits that later work has changed, whose figures stand until CI's run of this commit replaces them. The netlist column says which benches hold the drawn core's extracted netlist.
 
 | Row | Limit | Result over the corners | Bench | Run | Netlist | Status |
 |---|---|---|---|---|---|---|
-| Loopback errors, read on the scan pins | 0 | 0 at every corner, 143 to 159 bits checked by the logic, the pattern shifted in on SCAN_IN back behind both counts | `testmode` | 9af9534 | extracted core, schematic elsewhere | met |
-| Test-mode release (ns) | at most 300 | 54 to 121 | `testmode` | 9af9534 | extracted core, schematic elsewhere | met |
+| Loopback errors, read on the scan pins | 0 | 0 at every corner, 143 to 159 bits checked by the logic, the pattern shifted in on SCAN_IN back behind both counts | `testmode` | 9af9534 and 74bf99f | extracted core, schematic elsewhere | met |
+| Test-mode release (ns) | at most 300 | 54 to 121 | `testmode` | 9af9534 and 74bf99f | extracted core, schematic elsewhere | met |
 | Offset sigma, 30 seeds (mV) | at most 8 | 3.65 to 4.00 over the five corners | `offset --samples 30` | 9af9534 | extracted core | met |
 | First bit after the input hold opens, four carrier phases, taken on the next rising edge | 1 | 1 at every corner and phase | `holdopen` | 9af9534 | extracted core | met |
 | A 0 after a 1 and a 1 after a 0 with the core at the corner's rail (1.22 V slow, 1.38 V fast), each taken on the next rising edge | 1 | 1 at every corner and phase | `holdopen` | 9af9534 | extracted core | met |
 | Later of the two reversals' DOUT crossings after the sampling edge, at the corner's rail (ns) | | 0.92 (ff_cold) to 2.04 (ss_cold) | `holdopen` | 9af9534 | extracted core | printed |
 | Input residual when the hold opens (mV) | within 10 | -3.80 to 3.96 | `holdopen` | 9af9534 | extracted core | met |
-| Quiescent current, tt (uA) | at most 180 | 166.6 | `quiescent` | a run during the reset's design, not on bb2879b's exact circuits | extracted core, schematic elsewhere | met, 13.4 uA margin |
-| VREF pin current, tt (uA) | | 0.014 | `quiescent` | the same run | extracted core, schematic elsewhere | printed |
+| Quiescent current, tt (uA): VRECT held at 1.55 V, carrier off with both coils attached, CLK running, no load, logic in reset, the clamp's trim where a start at 1.55 V leaves it 10 us after rail_up rises (1.083 V, rising 2.0 mV in the last microsecond), averaged over 500 to 600 ns | at most 180 | 175.2, of which the shunt device 0.07 | `quiescent` | 74bf99f | extracted core, schematic elsewhere | met, 4.8 uA margin |
+| VREF pin current, tt (uA) | | 0.006 | `quiescent` | 74bf99f | extracted core, schematic elsewhere | printed |
 | Rail under mismatch, 3 sigma of 30 seeds, tt (V) | 1.22 to 1.38 | 1.290 to 1.310 | `regulation --samples 30` | 96bcf0c | schematic | met |
 | Settled rail above the POR release point, 30 seeds, tt (V) | above 0 | 0.053 to 0.075 | `regulation --samples 30` | 96bcf0c | schematic | met |
 | Reservoir with the clamp sinking 5 mA, 3 sigma of 30 seeds, tt (V) | at most 1.95 | 1.603 to 1.618 | `regulation --samples 30` | 96bcf0c | schematic | met |

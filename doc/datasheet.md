@@ -30,7 +30,7 @@ The receive coil is tuned to 1 GHz by a MIM capacitor. A cross-coupled CMOS rect
 | VREF | analog in | 0.90 V | Reference for the regulator, clamp, reset and amplifier inputs; drives gates only and draws under 1 uA in every state |
 | VSS | ground | 0 V | |
 | CLK | in | VRAIL | 250 MHz sampling clock, rising at the carrier peak |
-| DOUT | out | VRAIL | Recovered data, low while RAIL_OK is low. A flip-flop on VRAIL takes each decision on the rising CLK edge after its own sampling edge. At the slow corners DOUT crosses half the rail at most 1.71 ns after the sampling edge at the CLK pin in the stream, and 2.04 ns for either reversal with the rail at 1.22 V. It changes no earlier than 0.79 ns after a rising edge in the stream. The load is 5 fF and the D input of one sky130_fd_sc_hd__dfrtp_1 (`stream` and `holdopen` on 9af9534, extracted core) |
+| DOUT | out | VRAIL | Recovered data, low while RAIL_OK is low. A flip-flop on VRAIL takes each decision on the rising CLK edge after its own sampling edge. At the slow corners DOUT crosses half the rail at most 1.73 ns after the sampling edge at the CLK pin in the stream, and 2.04 ns for either reversal with the rail at 1.22 V. It changes no earlier than 0.79 ns after a rising edge in the stream. The load is 5 fF and the D input of one sky130_fd_sc_hd__dfrtp_1 (`stream` on 74bf99f and `holdopen` on 9af9534, extracted core) |
 | RAIL_OK | out | VRAIL | High once the rail is good; low again when the reservoir falls under about 1.41 V, outside test mode |
 | TEST_EN | in | VRAIL | Test mode; low holds the logic in reset with its clock gated off |
 | SCAN_EN, SCAN_IN | in | VRAIL | Scan control |
@@ -72,7 +72,7 @@ Every figure in this table is from `signoff run signoff/biax_tier.toml` on 96bcf
 | sense-amplifier input-referred offset sigma, before trim | at most 8 | 3.549 | 3.736 | 4.003 | mV | extracted core | met |
 | regulated rail at full load, mean and 3 sigma of mismatch | at least 1.22, at most 1.38 | 1.29 |  | 1.31 | V | schematic | met |
 | reservoir voltage with the clamp sinking its design current, mean plus 3 sigma | at most 1.95 | 1.603 |  | 1.618 | V | schematic | met |
-| macro quiescent current, load excluded, logic in reset | at most 180 | 174.4 | 174.4 | 174.4 | uA | extracted core | met |
+| macro quiescent current, load excluded, logic in reset; VRECT held at 1.55 V, carrier off with both coils attached, CLK running at 250 MHz, and the clamp's trim where a start at that level leaves it 10 us after rail_up rises (`quiescent` on 74bf99f) | at most 180 | 175.2 | 175.2 | 175.2 | uA | extracted core | met |
 | regulator loop phase margin, worst over load | at least 45 | 60.55 | 62.03 | 69.32 | deg | schematic | met |
 | shunt clamp loop phase margin | at least 45 | 48.55 | 52.2 | 57.03 | deg | schematic | met |
 | bias reference start-up, worst of a fast and a slow reservoir ramp | at most 100 | 20.8 | 22.64 | 46.36 | ns | schematic | met |
