@@ -5,7 +5,12 @@ biax_rx quiescent current with the carrier off, the reservoir held below the cla
 .param hold=1.55
 * the clamp's trim is cleared while rail_up is low and then rises until the shunt's drive
 * falls back, so a start at the held level leaves it part way; the first run takes it from a
-* copy of the clamp 10 us after rail_up rises, and the second starts the receiver's trim there
+* copy of the clamp, settle after rail_up rises at up_at, and the second run starts the
+* receiver's trim there
+.param up_at=100n settle=10u
+.csparam settle_end={up_at + settle}
+.csparam creep_from={up_at + settle - 1u}
+.csparam settle_run={up_at + settle + 10n}
 * CLK's first edge: after the first run's end, then 1 ns into the second
 .param clock_start=1
 * the receiver's trim, held at the operating point; the first run's value plays no part
@@ -15,11 +20,11 @@ biax_rx quiescent current with the carrier off, the reservoir held below the cla
 .include benches/tx_link.spice
 .include build/logic/biax_logic.spice
 
-* the clamp alone, its reservoir held from the start and rail_up rising at 100 ns
+* the clamp alone, its reservoir held from the start
 vsettle settle_vrect 0 {hold}
 vsettle_reference settle_reference 0 0.9
 rsettle_reference settle_reference settle_vref 1k
-vsettle_up settle_up 0 pwl(0 0 100n 0 101n {vrail})
+vsettle_up settle_up 0 pwl(0 0 {up_at} 0 {up_at + 1n} {vrail})
 xsettle settle_vrect settle_vref 0 settle_vrect settle_up clamp
 
 * transmitter idle, both coils attached
@@ -45,9 +50,9 @@ set num_threads=1
 option klu
 * first run: the trim where a start at the held level leaves it, and its creep over the last 1 us
 save xsettle.integral
-tran 1n 10.1u 0 20n
-meas tran trim find v(xsettle.integral) at=10.1u
-meas tran trim_before find v(xsettle.integral) at=9.1u
+tran 1n $&settle_run 0 20n
+meas tran trim find v(xsettle.integral) at=$&settle_end
+meas tran trim_before find v(xsettle.integral) at=$&creep_from
 let trim_v = trim
 let trim_creep_mv = (trim - trim_before) * 1e3
 echo "trim_v = $&trim_v"

@@ -14,6 +14,7 @@ import numpy as np
 
 from biax.measure import MeasureError, read_table, release_time
 from biax.phase import PhaseError, read_sweep
+from model.spice import SimulationError, number as spice_number
 
 CORNERS = ("tt", "ss_cold", "ss_hot", "ff_cold")
 SLOW_CORNERS = ("ss_cold", "ss_hot")
@@ -24,11 +25,7 @@ RECT_LIMIT_V = 1.95
 CORE = "sense_amp"
 SOURCES = {"model": "model", "logic": "RTL in Icarus", "flow": "place and route"}
 
-# the conditions of a row whose limit file states only what it measures
-ROW_CONDITIONS = {
-    "quiescent": "VRECT held at 1.55 V, carrier off with both coils attached, CLK running at 250 MHz, and the "
-                 "clamp's trim where a start at that level leaves it 10 us after rail_up rises",
-}
+QUIESCENT_DECK = Path("benches/quiescent.sp")
 
 PLOT_SIZE = (6.0, 3.6)
 PLOT_DPI = 100
@@ -143,15 +140,41 @@ def read_specs(paths):
     return specs
 
 
-def results_table(specs, values, extracted):
+def deck_param(text, name):
+    """Value of a plain .param of a deck, with its SPICE scale."""
+    match = re.search(rf"^\.param\b.*?\b{name}\s*=\s*(\S+)", text, re.M | re.I)
+    if not match:
+        raise DatasheetError(f"the deck sets no parameter {name}")
+    try:
+        return spice_number(match.group(1))
+    except SimulationError as error:
+        raise DatasheetError(f"parameter {name}: {error}") from error
+
+
+def quiescent_conditions(root=Path(".")):
+    """The quiescent row's conditions, from the held level and settling time in its own bench."""
+    path = root / QUIESCENT_DECK
+    try:
+        text = path.read_text()
+    except OSError as error:
+        raise DatasheetError(f"cannot read {path}: {error}") from error
+    hold, settle = deck_param(text, "hold"), deck_param(text, "settle")
+    return (f"VRECT held at {hold:.2f} V, carrier off with both coils attached, CLK running at 250 MHz, and the "
+            f"clamp's trim where a start at that level leaves it {settle * 1e6:g} us after rail_up rises")
+
+
+def results_table(specs, values, extracted, conditions=None):
+    """The results table; `conditions` adds words to the rows it names, whose limit files say
+    only what they measure."""
+    conditions = conditions or {}
     lines = ["| Row | Limit | Least | Typical | Greatest | Unit | From | Status |",
              "|---|---|---|---|---|---|---|---|"]
     missing = []
     for spec in specs:
         entries = values.get(spec["name"])
         about = spec.get("about", spec["name"])
-        if spec["name"] in ROW_CONDITIONS:
-            about = f"{about}; {ROW_CONDITIONS[spec['name']]}"
+        if spec["name"] in conditions:
+            about = f"{about}; {conditions[spec['name']]}"
         if not entries:
             missing.append(spec["name"])
             lines.append(f"| {about} | {limit_text(spec)} | | | | {spec.get('unit', '')} | "
@@ -371,7 +394,8 @@ def main(argv=None):
     try:
         values = read_values(args.run / "spec" / "values.csv")
         specs = read_specs([Path("signoff/biax_tier.limits.toml"), Path("signoff/biax_tier.toml")])
-        table, missing = results_table(specs, values, core_benches(Path("signoff/biax_tier.toml")))
+        table, missing = results_table(specs, values, core_benches(Path("signoff/biax_tier.toml")),
+                                       {"quiescent": quiescent_conditions()})
         goals = goals_table(args.run / "report.json")
         timing = dout_timing(values)
         tables = stream_tables(args.run)

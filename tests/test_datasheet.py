@@ -2,8 +2,8 @@ from pathlib import Path
 
 import pytest
 
-from biax.datasheet import (DatasheetError, core_benches, corner_of, deck_text, dout_timing, holds_cell, read_values,
-                            results_table, spread, status_text)
+from biax.datasheet import (DatasheetError, core_benches, corner_of, deck_text, dout_timing, holds_cell,
+                            quiescent_conditions, read_values, results_table, spread, status_text)
 
 CASES = Path(__file__).resolve().parent / "cases" / "datasheet"
 
@@ -42,12 +42,30 @@ def test_quiescent_row_names_its_conditions():
     specs = [{"name": "quiescent", "figure": "quiescent.iq_ua", "max": 180, "unit": "uA", "about": "quiescent current"},
              {"name": "rail_min", "figure": "stream.rail_min", "min": 1.22, "unit": "V", "about": "rail minimum"}]
     values = {"quiescent": [("tt", 183.3, "uA")], "rail_min": [("tt", 1.28, "V")]}
-    lines, missing = results_table(specs, values, set())
+    lines, missing = results_table(specs, values, set(), {"quiescent": "VRECT held at 1.55 V"})
     assert missing == []
-    assert lines[2].startswith("| quiescent current; VRECT held at 1.55 V, carrier off")
-    assert "CLK running" in lines[2] and "10 us after rail_up rises" in lines[2]
+    assert lines[2].startswith("| quiescent current; VRECT held at 1.55 V |")
     assert "| 183.3 |" in lines[2] and lines[2].endswith("| missed |")
     assert lines[3].startswith("| rail minimum | at least 1.22 |")
+
+
+def test_quiescent_conditions_of_the_bench():
+    text = quiescent_conditions(Path(__file__).resolve().parent.parent)
+    assert text.startswith("VRECT held at 1.55 V, carrier off")
+    assert text.endswith("leaves it 10 us after rail_up rises")
+
+
+def test_quiescent_conditions_follow_the_deck():
+    text = quiescent_conditions(CASES / "quiescent_other")
+    assert "VRECT held at 1.40 V" in text and "leaves it 5 us after" in text
+
+
+@pytest.mark.parametrize("case, says", [("quiescent_garbled", "parameter hold"),
+                                        ("quiescent_missing", "no parameter settle"),
+                                        ("nothing", "cannot read")])
+def test_quiescent_conditions_without_their_parameters_fail(case, says):
+    with pytest.raises(DatasheetError, match=says):
+        quiescent_conditions(CASES / case)
 
 
 def test_dout_timing_of_the_slow_corners():
