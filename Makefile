@@ -103,13 +103,14 @@ model: logic layout
 flow:
 	bash flow/run.sh
 
-# from the last `signoff run signoff/biax_tier.toml` and `make phase`; RUN_NAME and
-# PHASE_NAME say how the text names them, by default the checkout's commit
+# from the last `signoff run signoff/biax_tier.toml` and `make phase`, or the folders SIGNOFF_RUN and
+# PHASE_RUN name; RUN_NAME and PHASE_NAME say how the text names them, by default the checkout's commit
 SIGNOFF_RUN ?= build/signoff/biax_tier
+PHASE_RUN ?= build/phase
 RUN_NAME ?=
 PHASE_NAME ?=
 datasheet:
-	$(PYTHON) -m biax.datasheet --run $(SIGNOFF_RUN) --phase build/phase --name '$(RUN_NAME)' --phase-name '$(PHASE_NAME)'
+	$(PYTHON) -m biax.datasheet --run $(SIGNOFF_RUN) --phase $(PHASE_RUN) --name '$(RUN_NAME)' --phase-name '$(PHASE_NAME)'
 
 test: logic
 	$(PYTHON) -m pytest -q tests

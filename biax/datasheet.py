@@ -16,14 +16,17 @@ from biax.measure import MeasureError, read_table, release_time
 from biax.phase import PhaseError, read_sweep
 from model.spice import SimulationError, number as spice_number
 
-CORNERS = ("tt", "ss_cold", "ss_hot", "ff_cold")
+CORNERS = ("tt", "ss_cold", "ss_hot", "ff_cold", "ff_hot")
 SLOW_CORNERS = ("ss_cold", "ss_hot")
-COLOURS = {"tt": "tab:green", "ss_cold": "tab:blue", "ss_hot": "tab:red", "ff_cold": "tab:purple"}
+COLOURS = {"tt": "tab:green", "ss_cold": "tab:blue", "ss_hot": "tab:red", "ff_cold": "tab:purple",
+           "ff_hot": "tab:orange"}
 RAIL_WINDOW_V = (1.22, 1.38)
 RECT_LIMIT_V = 1.95
 
 CORE = "sense_amp"
 SOURCES = {"model": "model", "logic": "RTL in Icarus", "flow": "place and route"}
+# sources that no corner bears on, whose runs are filed under tt
+CORNERLESS = ("RTL in Icarus", "place and route")
 
 QUIESCENT_DECK = Path("benches/quiescent.sp")
 
@@ -107,6 +110,19 @@ def source_of(figure, extracted):
     return "extracted core" if bench in extracted else "schematic"
 
 
+def corners_text(entries, source):
+    """The corners a row's values come from, in the order of CORNERS."""
+    if source in CORNERLESS:
+        return "none"
+    named = {corner_of(where)[0] for where, _, _ in entries}
+    unknown = named - set(CORNERS)
+    if unknown:
+        raise DatasheetError(f"values at an unknown corner: {', '.join(sorted(unknown))}")
+    if named == set(CORNERS):
+        return "all"
+    return ", ".join(corner for corner in CORNERS if corner in named)
+
+
 def limit_text(spec):
     parts = []
     if "min" in spec:
@@ -167,22 +183,23 @@ def results_table(specs, values, extracted, conditions=None):
     """The results table; `conditions` adds words to the rows it names, whose limit files say
     only what they measure."""
     conditions = conditions or {}
-    lines = ["| Row | Limit | Least | Typical | Greatest | Unit | From | Status |",
-             "|---|---|---|---|---|---|---|---|"]
+    lines = ["| Row | Limit | Least | Typical | Greatest | Unit | From | Corners | Status |",
+             "|---|---|---|---|---|---|---|---|---|"]
     missing = []
     for spec in specs:
         entries = values.get(spec["name"])
         about = spec.get("about", spec["name"])
         if spec["name"] in conditions:
             about = f"{about}; {conditions[spec['name']]}"
+        source = source_of(spec["figure"], extracted)
         if not entries:
             missing.append(spec["name"])
-            lines.append(f"| {about} | {limit_text(spec)} | | | | {spec.get('unit', '')} | "
-                         f"{source_of(spec['figure'], extracted)} | not measured |")
+            lines.append(f"| {about} | {limit_text(spec)} | | | | {spec.get('unit', '')} | {source} | | not measured |")
             continue
         low, typical, high = spread(entries)
         lines.append(f"| {about} | {limit_text(spec)} | {number(low)} | {number(typical)} | {number(high)} | "
-                     f"{spec.get('unit', '')} | {source_of(spec['figure'], extracted)} | {status_text(spec, low, high)} |")
+                     f"{spec.get('unit', '')} | {source} | {corners_text(entries, source)} | "
+                     f"{status_text(spec, low, high)} |")
     return lines, missing
 
 
@@ -244,7 +261,10 @@ def stream_tables(run):
 
 def plot_stream(tables, output):
     pyplot = pyplot_module()
-    figure, axes = pyplot.subplots(2, 2, sharex=True, sharey=True, figsize=(7.0, 4.4), dpi=PLOT_DPI)
+    rows = (len(CORNERS) + 1) // 2
+    figure, axes = pyplot.subplots(rows, 2, sharex=True, sharey=True, figsize=(7.0, 2.2 * rows), dpi=PLOT_DPI)
+    for axis in axes.flat[len(CORNERS):]:
+        axis.set_visible(False)
     for axis, corner in zip(axes.flat, CORNERS):
         table = tables[corner]
         time_ns = table["time"] * 1e9
@@ -258,8 +278,10 @@ def plot_stream(tables, output):
         axis.set_ylim(1.0, 2.0)
         axis.tick_params(labelsize=7)
     axes[0, 0].legend(loc="lower right", fontsize=6)
-    for axis in axes[1]:
-        axis.set_xlabel("time from carrier-on (ns)", fontsize=7)
+    for column in range(2):
+        lowest = [axis for axis in axes[:, column] if axis.get_visible()][-1]
+        lowest.xaxis.set_tick_params(labelbottom=True)
+        lowest.set_xlabel("time from carrier-on (ns)", fontsize=7)
     for axis in axes[:, 0]:
         axis.set_ylabel("V", fontsize=7)
     save(pyplot, figure, output)

@@ -2,7 +2,7 @@ from pathlib import Path
 
 import pytest
 
-from biax.datasheet import (DatasheetError, core_benches, corner_of, deck_text, dout_timing, holds_cell,
+from biax.datasheet import (DatasheetError, core_benches, corner_of, corners_text, deck_text, dout_timing, holds_cell,
                             quiescent_conditions, read_values, results_table, spread, status_text)
 
 CASES = Path(__file__).resolve().parent / "cases" / "datasheet"
@@ -129,3 +129,24 @@ def test_core_benches_of_the_receiver():
 def test_missing_include_fails():
     with pytest.raises(DatasheetError):
         deck_text(f"{DECKS}/broken.sp", ROOT)
+
+
+def test_corners_of_a_row():
+    every = [(corner, 1.0, "V") for corner in ("tt", "ss_cold", "ss_hot", "ff_cold", "ff_hot")]
+    assert corners_text(every, "schematic") == "all"
+    assert corners_text([("tt, 3sigma of 30 samples", 1.0, "V")], "schematic") == "tt"
+    gap = [("ss_hot", 1.0, "V"), ("ff_hot", 2.0, "V")]
+    assert corners_text(gap, "extracted core") == "ss_hot, ff_hot"
+    assert corners_text(gap[::-1], "extracted core") == "ss_hot, ff_hot"
+    assert corners_text([("tt", 0.2, "ns")], "place and route") == "none"
+
+
+def test_corners_of_an_unknown_corner_fail():
+    with pytest.raises(DatasheetError, match="nokit_hot"):
+        corners_text([("tt", 1.0, "V"), ("nokit_hot", 1.0, "V")], "schematic")
+
+
+def test_results_table_names_the_corners():
+    specs = [{"name": "gap_rail_min", "figure": "gap.rail_min", "min": 1.22, "unit": "V", "about": "gap rail minimum"}]
+    lines, _ = results_table(specs, {"gap_rail_min": [("ff_hot", 1.25, "V"), ("ss_hot", 1.24, "V")]}, {"gap"})
+    assert lines[2] == "| gap rail minimum | at least 1.22 | 1.24 |  | 1.25 | V | extracted core | ss_hot, ff_hot | met |"

@@ -23,9 +23,9 @@ The datasheet, [doc/datasheet.md](doc/datasheet.md), gives the pins, the operati
 
 Every figure of the receiver is from the schematics of the power blocks, the injector and the logic (transistors with junction areas and estimated wire loads, and in the rectifier and the clamp's shunt the resistance of two contact columns and the planned straps) and from the netlist of the drawn sense-amplifier core that signoff extracts from `build/layout/sense_amp.gds` in the same run, unless it is marked model. The lock's corners are tt (driver 1.80 V, 27 C), ss_cold and ss_hot (1.62 V, -40 and 85 C, resistors and capacitors high), ff_cold and ff_hot (1.98 V, -40 and 85 C, low). The stream's CLK phase is 2.9 ns after each bit boundary.
 
-The datasheet and the sections below that name 96bcf0c still give the figures of that sign-off run, on the circuits before the link-disturbance work. The tables that name bb2879b are from the clean-clone `.ci/run` of that commit, which was stopped after its `stream`, `testmode` and `offset` runs had finished, or from `signoff sim` runs on its circuits. Those that name 9af9534 or 74bf99f are `signoff sim signoff/biax_tier.toml BENCH --corner C` runs on the circuits of that commit. The core and DOUT capture of 9af9534 are the current ones, and 74bf99f has the current circuits throughout; the benches named with 9af9534 alone (`offset`, `holdopen`) were not run again on 74bf99f, whose only change, the clamp's trim, lies outside both. The full sign-off of this commit is CI's.
+Unless a section names another run, the datasheet and the figures below are from `signoff run signoff/biax_tier.toml` in the clean-clone `.ci/run` of 3692afd, whose circuits are those of this commit. The rail's window and the reset's release are specified at the datasheet's 0.5 mA load only; a lighter load is outside its operating conditions.
 
-DOUT is taken by a kit flip-flop on VRAIL (sky130_fd_sc_hd__dfrtp_1, with 5 fF of wire) on the rising CLK edge after each decision's own sampling edge, and the bits over the coil are read at that flip-flop's output. Whole receiver over the coil, on the circuits of 74bf99f (bench `stream`, extracted core):
+DOUT is taken by a kit flip-flop on VRAIL (sky130_fd_sc_hd__dfrtp_1, with 5 fF of wire) on the rising CLK edge after each decision's own sampling edge, and the bits over the coil are read at that flip-flop's output. Whole receiver over the coil (bench `stream`, extracted core):
 
 | Row | Limit | tt | ss_cold | ss_hot | ff_cold | ff_hot | Margin | Status |
 |---|---|---|---|---|---|---|---|---|
@@ -45,26 +45,27 @@ Every rail figure is 20 mV or more inside its window at every corner. The fifth 
 
 ![Start-up at ff_cold](doc/startup_ff_cold.png)
 
-The plot is drawn by `make plots` from the waveforms of a fresh `stream` run at ff_cold with the bench's 2.9 ns phase (`signoff sim signoff/biax_tier.toml stream --corner ff_cold`, extracted core). The reservoir passes 1.5 V 15 ns after carrier-on and is caught by the shunt clamp at its own level, about 1.63 V at -40 C, by 30 ns, with no relaxation cycle. The small dips are the phase reversals. The rail is soft-started, and RAIL_OK rises at 101 ns.
+The plot is drawn by `make plots` from the waveforms of a fresh `stream` run at ff_cold with the bench's 2.9 ns phase (`make plots` on the circuits of 3692afd, `signoff sim signoff/biax_tier.toml stream --corner ff_cold`, extracted core; its figures match the sign-off run's). The reservoir passes 1.5 V 15 ns after carrier-on, and from 30 ns the shunt clamp holds it at its own level, 1.64 V on average at -40 C, with no relaxation cycle. The small dips, to 1.57 V, are the phase reversals. The rail is soft-started, and RAIL_OK rises at 120 ns.
 
 ### CLK phase window
 
-`make phase` sweeps the stream's CLK phase from 2.5 to 3.2 ns in 0.1 ns steps at each corner (`make phase`, tt on 96bcf0c and the other corners on 5f42533, whose stream circuits are the same, extracted core).
+`make phase` sweeps the stream's CLK phase from 2.5 to 3.2 ns in 0.1 ns steps at each corner, with the bits read at the capturing flip-flop (`make phase` on 3692afd, extracted core).
 
 | Corner | Bit errors at 2.5 / 2.6 / 2.7 / 2.8 / 2.9 / 3.0 / 3.1 / 3.2 ns | Error-free window |
 |---|---|---|
-| tt | 171 / 171 / 71 / 0 / 0 / 0 / 0 / 58 | 2.8 to 3.1 ns |
-| ss_cold | 156 / 120 / 76 / 0 / 0 / 0 / 35 / 81 | 2.8 to 3.0 ns |
-| ss_hot | 150 / 148 / 42 / 0 / 0 / 0 / 1 / 100 | 2.8 to 3.0 ns |
-| ff_cold | 184 / 184 / 59 / 0 / 0 / 0 / 0 / 79 | 2.8 to 3.1 ns |
+| tt | 168 / 168 / 0 / 0 / 0 / 0 / 0 / 168 of 168 | 2.7 to 3.1 ns |
+| ss_cold | 147 / 147 / 0 / 0 / 0 / 0 / 0 / 147 of 147 | 2.7 to 3.1 ns |
+| ss_hot | 151 / 151 / 0 / 0 / 0 / 0 / 0 / 151 of 151 | 2.7 to 3.1 ns |
+| ff_cold | 178 / 178 / 0 / 0 / 0 / 0 / 0 / 178 of 178 | 2.7 to 3.1 ns |
+| ff_hot | 180 / 180 / 0 / 0 / 0 / 0 / 0 / 180 of 180 | 2.7 to 3.1 ns |
 
-At 2.7 and 3.2 ns the sampling edge falls near the carrier's zero crossings on either side of its peak, and at 2.5 and 2.6 ns near its trough, where nearly every decision is inverted. In that sweep DOUT was read at the falling CLK edge itself, on the core before its output gate was changed, and at 3.1 ns the slow corners' decision of a 0 after a 1 reached DOUT after that edge. The sweep has not been run again with the capture on the next rising edge. The bench's 2.9 ns lies in the middle of the window that every corner shared.
+Outside the window every bit is inverted: at 2.6 ns and earlier, and at 3.2 ns, the sampling edge falls on the far side of a zero crossing of the carrier, a quarter period from its peak. The bench's 2.9 ns lies in the middle of the window that every corner shares, 0.2 ns from either edge of it at 0.1 ns resolution.
 
 ### Link disturbances
 
 The carrier can stop or weaken after release and return at full strength. The reset watches the reservoir as well as the rail: a tap of VRECT is compared with VREF, tripping at about 1.41 V falling and 1.435 V rising, and once armed by the release it takes RAIL_OK and rail_up low. The detector is ignored while TEST_EN is high, because the test rail only back-feeds VRECT. rail_up low re-arms the regulator's boost and its soft start, so the return is caught by a fresh start, and holds the clamp's trim at zero, so every start is caught untrimmed. The reset's upper threshold of about 1.35 V, tapped on the divider as it stands before release, withholds a release while the rail overshoots. It never takes RAIL_OK low once released, and it is ignored in test mode.
 
-Whole receiver with the carrier's supply dropped for 40 ns, 320 ns after carrier-on, from `signoff sim signoff/biax_tier.toml gap --corner ss_hot,ff_hot` on the circuits of 74bf99f (extracted core; the first release matches that commit's `stream` runs to the picosecond, and the bits are read at the capturing flip-flop):
+Whole receiver with the carrier's supply dropped for 40 ns, 320 ns after carrier-on, at ss_hot and ff_hot (bench `gap`, extracted core; the bits are read at the capturing flip-flop):
 
 | Row | Limit | ss_hot | ff_hot | Status |
 |---|---|---|---|---|
@@ -79,85 +80,87 @@ Whole receiver with the carrier's supply dropped for 40 ns, 320 ns after carrier
 
 The return's excess is the fast shunt path catching a full-strength link on a reservoir that the gap has left near 1.22 V, where the first start, with the rectifier's bias still forming, rises more slowly. The trim is held at zero through the return. On ea2d19a, before this work, the same bench gave 58.1 mV at ff_hot, with RAIL_OK held high through the gap until the rail fell to 1.06 V and a rail of 1.472 V while it was high (`signoff sim signoff/biax_tier.toml gap --corner ff_hot`). It is listed in signoff/pending.
 
-The power chain alone, in `sequence` with its link stand-in (schematic, `signoff sim signoff/biax_tier.toml sequence --corner C` on the circuits of bb2879b), over the five corners:
+The power chain alone, in `sequence` with its link stand-in (extracted core as a load on the rail and VREF, schematic elsewhere), over the five corners:
 
 | Case | Figure | Limit | Result over the corners |
 |---|---|---|---|
-| 40 ns gap after release | rail whenever RAIL_OK is high (V) | 1.22 to 1.38 | 1.238 to 1.344 |
+| 40 ns gap after release | rail whenever RAIL_OK is high (V) | 1.22 to 1.38 | 1.236 to 1.347 |
 | | return to RAIL_OK high (ns) | at most 300 | 68 to 127 |
-| 400 ns weak spell | rail whenever RAIL_OK is high (V) | 1.22 to 1.38 | 1.255 to 1.343 |
-| | return to RAIL_OK high (ns) | at most 300 | 85 to 156 |
-| | reservoir peak after the return (V) | | 1.555 to 1.727 |
-| Rail overshooting 1.35 V before the release delay ends | rail peak (V) | | 1.396 to 1.410 |
+| 400 ns weak spell | rail whenever RAIL_OK is high (V) | 1.22 to 1.38 | 1.254 to 1.344 |
+| | return to RAIL_OK high (ns) | at most 300 | 83 to 157 |
+| | reservoir peak after the return (V) | | 1.565 to 1.729 |
+| Rail overshooting 1.35 V before the release delay ends | rail peak (V) | | 1.396 to 1.411 |
 | | release withheld (ns) | | 21 to 77 |
-| | rail at the withheld release (V) | 1.22 to 1.38 | 1.288 to 1.314 |
+| | rail at the withheld release (V) | 1.22 to 1.38 | 1.289 to 1.314 |
 | VREF pin current, carrier off and rail down (uA) | | within 1 | -0.0002 to 0.00003 |
-| VREF pin current in operation (uA) | | within 1 | -0.60 to -0.12 |
-| VREF ramped after carrier-on (recorded, outside the operating conditions) | release (ns) | | 937 to 1125 |
-| | rail at release (V) | | 1.147 (ff_hot) to 1.300 |
+| VREF pin current in operation (uA) | | within 1 | -0.60 to -0.10 |
+| VREF ramped after carrier-on (recorded, outside the operating conditions) | release (ns) | | 936 to 1125 |
+| | rail at release (V) | | 1.145 (ff_hot) to 1.300 |
 
-With VREF late the reset waits for VREF, but at ff_hot it released with the rail at 1.147 V, under its window. VREF settled before the carrier starts is therefore an operating condition of the datasheet. The hold switches of the amplifier's inputs now sit in an n-well of their own on VREF, so VREF no longer forward-biases them into the rail's well while the rail is down (22.7 uA at tt and 59.7 uA at ff_hot before, in a scratch deck of the extracted core).
+With VREF late the reset waits for VREF, but at ff_hot it released with the rail at 1.145 V, under its window. VREF settled before the carrier starts is therefore an operating condition of the datasheet. The hold switches of the amplifier's inputs now sit in an n-well of their own on VREF, so VREF no longer forward-biases them into the rail's well while the rail is down (22.7 uA at tt and 59.7 uA at ff_hot before, in a scratch deck of the extracted core).
 
 `make gaps` runs the `gap` bench with 70 and 250 ns gaps and a 400 ns weak spell (the driver supply at 0.6 of vdd) at every corner; its results are in build/gaps/summary.txt and are recorded in the closing section below.
 
 ### Blocks and special cases
 
-C is each of the five corners. The run column names the run that gave each figure: 74bf99f, 9af9534 and bb2879b are `signoff sim signoff/biax_tier.toml BENCH --corner C` runs on that commit's circuits, and 96bcf0c the sign-off run of that commit, on circuits that later work has changed, whose figures stand until CI's run of this commit replaces them. The netlist column says which benches hold the drawn core's extracted netlist.
+C is each of the five corners. Every figure is from the sign-off run of 3692afd. The netlist column says which benches hold the drawn core's extracted netlist.
 
-| Row | Limit | Result over the corners | Bench | Run | Netlist | Status |
-|---|---|---|---|---|---|---|
-| Loopback errors, read on the scan pins | 0 | 0 at every corner, 143 to 159 bits checked by the logic, the pattern shifted in on SCAN_IN back behind both counts | `testmode` | 9af9534 and 74bf99f | extracted core, schematic elsewhere | met |
-| Test-mode release (ns) | at most 300 | 54 to 121 | `testmode` | 9af9534 and 74bf99f | extracted core, schematic elsewhere | met |
-| Offset sigma, 30 seeds (mV) | at most 8 | 3.65 to 4.00 over the five corners | `offset --samples 30` | 9af9534 | extracted core | met |
-| First bit after the input hold opens, four carrier phases, taken on the next rising edge | 1 | 1 at every corner and phase | `holdopen` | 9af9534 | extracted core | met |
-| A 0 after a 1 and a 1 after a 0 with the core at the corner's rail (1.22 V slow, 1.38 V fast), each taken on the next rising edge | 1 | 1 at every corner and phase | `holdopen` | 9af9534 | extracted core | met |
-| Later of the two reversals' DOUT crossings after the sampling edge, at the corner's rail (ns) | | 0.92 (ff_cold) to 2.04 (ss_cold) | `holdopen` | 9af9534 | extracted core | printed |
-| Input residual when the hold opens (mV) | within 10 | -3.80 to 3.96 | `holdopen` | 9af9534 | extracted core | met |
-| Quiescent current, tt (uA): VRECT held at 1.55 V, carrier off with both coils attached, CLK running, no load, logic in reset, the clamp's trim where a start at 1.55 V leaves it 10 us after rail_up rises (1.083 V, rising 2.0 mV in the last microsecond), averaged over 500 to 600 ns | at most 180 | 175.2, of which the shunt device 0.07 | `quiescent` | 74bf99f | extracted core, schematic elsewhere | met, 4.8 uA margin |
-| VREF pin current, tt (uA) | | 0.006 | `quiescent` | 74bf99f | extracted core, schematic elsewhere | printed |
-| Rail under mismatch, 3 sigma of 30 seeds, tt (V) | 1.22 to 1.38 | 1.290 to 1.310 | `regulation --samples 30` | 96bcf0c | schematic | met |
-| Settled rail above the POR release point, 30 seeds, tt (V) | above 0 | 0.053 to 0.075 | `regulation --samples 30` | 96bcf0c | schematic | met |
-| Reservoir with the clamp sinking 5 mA, 3 sigma of 30 seeds, tt (V) | at most 1.95 | 1.603 to 1.618 | `regulation --samples 30` | 96bcf0c | schematic | met |
-| Rail with VRECT at 1.45 and 1.65 V (V) | 1.22 to 1.38 | 1.297 to 1.300 | `regulation --at vrect=1.45,1.65` | 96bcf0c | schematic | met |
-| Rail droop after a 100 mV, 1 ns reservoir step (mV, stretch) | | 14.4 (ff_cold) to 44.4 (ss_hot) | `regulation` | 96bcf0c | schematic | printed |
-| Regulator phase margin, 50 uA and 0.8 mA (deg) | at least 45 | 60.6 to 69.3 at the corners' vrect, 63.3 to 72.8 with VRECT at 1.45 and 1.65 V | `stability` | 96bcf0c | schematic | met |
-| Clamp phase margin, 0.5 and 5 mA (deg) | at least 45 | 53.5 to 62.9 | `stability` | bb2879b | schematic | met |
-| Clamp under an 85 mV/ns ramp, main bias off (V) | at most 1.95 | 1.664 to 1.736 | `startup` | a run during the clamp's design, with an earlier reset | schematic | met |
-| Bias start-up, fast and slow ramps (ns) | at most 100 | 20.8 to 46.4 | `startup` | 96bcf0c | schematic | met |
-| Rectifier stress with the reservoir held by the clamp, inside the contacts (V) | at most 1.95 | 1.800 (ss_hot) to 1.920 (ff_cold) | `rectifier` | bb2879b | schematic | met |
-| Rectifier idle current, carrier off at 1.95 V (uA) | at most 5 | 1.94 to 3.95 | `rectifier` | bb2879b | schematic | met |
-| Rectifier current with the reservoir held at 1.6 V (mA) | | 1.67 (ss_hot) to 5.11 (ff_cold) | `rectifier`, read from its log | bb2879b | schematic | printed |
-| Power chain from a link stand-in, release (ns) | at most 300 | 111.5 to 265.5 | `sequence` | bb2879b | schematic | met |
-| Power chain from a link stand-in, rail after release (V) | 1.22 to 1.38 | 1.296 to 1.342 | `sequence` | bb2879b | schematic | met |
-| Power delivered at 1.30 V, tt, 1.98 V driver (mW, stretch) | at least 1 | 3.74, at the end of the load ramp to 3 mA, where the rail was still in its window | `power` | 96bcf0c | extracted core, schematic elsewhere | met |
+| Row | Limit | Result over the corners | Bench | Netlist | Status |
+|---|---|---|---|---|---|
+| Loopback errors, read on the scan pins | 0 | 0 at every corner, 143 to 159 bits checked by the logic, the pattern shifted in on SCAN_IN back behind both counts | `testmode` | extracted core, schematic elsewhere | met |
+| Test-mode release (ns) | at most 300 | 54 to 121 | `testmode` | extracted core, schematic elsewhere | met |
+| Offset sigma, 30 seeds (mV) | at most 8 | 3.65 to 4.00 over the five corners | `offset --samples 30` | extracted core | met |
+| First bit after the input hold opens, four carrier phases, taken on the next rising edge | 1 | 1 at every corner and phase | `holdopen` | extracted core | met |
+| A 0 after a 1 and a 1 after a 0 with the core at the corner's rail (1.22 V slow, 1.38 V fast), each taken on the next rising edge | 1 | 1 at every corner and phase | `holdopen` | extracted core | met |
+| Later of the two reversals' DOUT crossings after the sampling edge, at the corner's rail (ns) | | 0.92 (ff_cold) to 2.04 (ss_cold) | `holdopen` | extracted core | printed |
+| Input residual when the hold opens (mV) | within 10 | -3.80 to 3.96 | `holdopen` | extracted core | met |
+| Quiescent current, tt (uA): VRECT held at 1.55 V, carrier off with both coils attached, CLK running, no load, logic in reset, the clamp's trim where a start at 1.55 V leaves it 10 us after rail_up rises (1.083 V, rising 2.0 mV in the last microsecond), averaged over 500 to 600 ns | at most 180 | 175.2, of which the shunt device 0.07 | `quiescent` | extracted core, schematic elsewhere | met, 4.8 uA margin |
+| VREF pin current, tt (uA) | | 0.006 | `quiescent` | extracted core, schematic elsewhere | printed |
+| Rail under mismatch, 3 sigma of 30 seeds, tt (V) | 1.22 to 1.38 | 1.290 to 1.310 | `regulation --samples 30` | schematic | met |
+| Settled rail above the POR release point, 30 seeds, tt (V) | above 0 | 0.027 to 0.046 | `regulation --samples 30` | schematic | met |
+| Reservoir with the clamp sinking 5 mA, 3 sigma of 30 seeds, tt (V) | at most 1.95 | 1.626 to 1.662 | `regulation --samples 30` | schematic | met |
+| Rail with VRECT at 1.45 and 1.65 V (V) | 1.22 to 1.38 | 1.297 to 1.300 | `regulation --at vrect=1.45,1.65` | schematic | met |
+| Rail droop after a 100 mV, 1 ns reservoir step (mV, stretch) | | 14.5 (ff_cold) to 53.6 (ff_hot) | `regulation` | schematic | printed |
+| Regulator phase margin, 50 uA and 0.8 mA (deg) | at least 45 | 61.1 to 72.2 at the corners' vrect, 64.1 to 74.3 with VRECT at 1.45 and 1.65 V | `stability` | schematic | met |
+| Clamp phase margin, 0.5 and 5 mA (deg) | at least 45 | 52.6 to 63.6 | `stability` | schematic | met |
+| Clamp under an 85 mV/ns ramp, main bias off (V) | at most 1.95 | 1.661 to 1.729 | `startup` | schematic | met |
+| Bias start-up, fast and slow ramps (ns) | at most 100 | 10.0 (ff_hot) to 76.1 (ss_cold) | `startup` | schematic | met |
+| Rectifier stress with the reservoir held by the clamp, inside the contacts (V) | at most 1.95 | 1.800 (ss_hot) to 1.921 (ff_cold) | `rectifier` | schematic | met |
+| Rectifier idle current, carrier off at 1.95 V (uA) | at most 5 | 1.94 to 3.95 | `rectifier` | schematic | met |
+| Rectifier current with the reservoir held at 1.6 V (mA) | | 1.67 (ss_hot) to 5.11 (ff_cold) | `rectifier`, read from its log | schematic | printed |
+| Power chain from a link stand-in, release (ns) | at most 300 | 111.8 to 265.4 | `sequence` | extracted core, schematic elsewhere | met |
+| Power chain from a link stand-in, rail after release (V) | 1.22 to 1.38 | 1.295 to 1.343 | `sequence` | extracted core, schematic elsewhere | met |
+| Power delivered at 1.30 V, tt, 1.98 V driver (mW, stretch) | at least 1 | 3.71, at the end of the load ramp to 3 mA, where the rail was still in its window | `power` | extracted core, schematic elsewhere | met |
 
-The drawn core has its own configuration, `signoff/sense_amp.toml`, of kind analog, with DRC, LVS and the offset row at tt on the extracted netlist. `signoff run signoff/sense_amp.toml` on the core of 9af9534, whose output gate is a three-input NAND of the SR latch's decision, latch_p and RAIL_OK with a tied-off twin of its latch_p inputs on latch_n, ended with SIGNOFF PASS: zero DRC errors, an LVS match, the extraction, the offset row met at tt (3.81 mV) and its planted layout fault caught. The layout is 61.295 x 56.75 um and is drawn by `layout/sense_amp.py`, which `make layout` runs.
+The regulator's phase margin at 50 uA says that the loop is stable there, not that the rail's window holds at that load: the window and the release are specified at the 0.5 mA load only.
+
+The drawn core has its own configuration, `signoff/sense_amp.toml`, of kind analog, with DRC, LVS and the offset row at tt on the extracted netlist. The core's output gate is a three-input NAND of the SR latch's decision, latch_p and RAIL_OK, with a tied-off twin of its latch_p inputs on latch_n. `signoff run signoff/sense_amp.toml` in the clean-clone `.ci/run` of 3692afd ended with SIGNOFF PASS: zero DRC errors, an LVS match of 43 devices and 10 ports, the extraction, the offset row met at tt (3.81 mV) and its planted layout fault caught. The layout is 61.295 x 56.75 um and is drawn by `layout/sense_amp.py`, which `make layout` runs.
 
 ![Sense-amplifier core](doc/sense_amp_layout.png)
 
-Each bench was also run once outside the lock's corners, at crossings of process, temperature, passives and driver supply, now with sf and fs at -40 and 85 C and with `stream` at every crossing. doc/corners.rst gives every figure with its command. With the switches' contact resistance in, three crossings miss a row: the switch stress at ff_cold_high (2.006 V held, 1.992 V in the stream) and sf_cold (1.997 and 1.990 V), and the reservoir minimum at fs_hot (1.444 V against 1.45 V). Both are listed in signoff/pending, because no locked corner reaches them.
+Each bench was also run once outside the lock's corners, at crossings of process, temperature, passives and driver supply, now with sf and fs at -40 and 85 C and with `stream` at every crossing. doc/corners.rst gives every figure with its command. With the switches' contact resistance in, three crossings miss a row: the switch stress at ff_cold_high (2.003 V held, 1.992 V in the stream) and sf_cold (1.997 and 1.991 V), and the reservoir minimum at fs_hot (1.4445 V against 1.45 V), in `signoff sim benches/crossed.toml` runs on 74bf99f, where doc/corners.rst gives those of the round before. They are listed in signoff/pending, because no locked corner reaches them.
 
 ### Link model and BER
 
-`python3 -m model bench` (bench `model`, `make model` at every corner) fits the link model at each corner from block runs that it makes itself through the corner's models and netlists, and prints the rail minimum of the 127-bit stream, the same minimum over a 10,000-bit PRBS stream, the long stream's ripple and the BER. Its 127-bit start-up runs the power blocks and the drawn core as transistors, fed by the fitted link current, and the 10,000-bit stream, the ripple and the BER are Python equations. Figures from the sign-off run of 96bcf0c:
+`python3 -m model bench` (bench `model`, `make model` at every corner) fits the link model at each corner from block runs that it makes itself through the corner's models and netlists, and prints the rail minimum of the 127-bit stream, the same minimum over a 10,000-bit PRBS stream, the long stream's ripple and the BER. Its 127-bit start-up runs the power blocks and the drawn core as transistors, fed by the fitted link current, and the 10,000-bit stream, the ripple and the BER are Python equations. Figures from the sign-off run of 3692afd:
 
-| Figure | tt | ss_cold | ss_hot | ff_cold | Limit | Status |
-|---|---|---|---|---|---|---|
-| Rail minimum, 127-bit stream, model (V) | 1.2827 | 1.2868 | 1.2796 | 1.2884 | | printed |
-| Rail minimum, 127-bit stream, `stream` (V) | 1.2828 | 1.2882 | 1.2808 | 1.2878 | | printed |
-| Model less `stream` (mV) | -0.2 | -1.4 | -1.2 | +0.6 | within 15 | met |
-| Release, model (ns) | 151.2 | 208.6 | 236.1 | 100.3 | | printed |
-| Rail minimum, 10,000-bit stream (V, stretch) | 1.2827 | 1.2868 | 1.2796 | 1.2884 | at least 1.22 | met |
-| Long-stream ripple (mV) | 5.8 | 3.2 | 7.1 | 5.7 | | printed |
-| Sampled signal after the worst reversal (mV) | 222 | 220 | 217 | 225 | at least 100 | met |
-| Input-referred noise, estimate (uV rms) | 496 | 436 | 601 | 392 | | printed |
-| log10 BER, estimate | -300 | -300 | -300 | -300 | at most -9 at ss_cold and ss_hot | met |
+| Figure | tt | ss_cold | ss_hot | ff_cold | ff_hot | Limit | Status |
+|---|---|---|---|---|---|---|---|
+| Rail minimum, 127-bit stream, model (V) | 1.2935 | 1.2938 | 1.2872 | 1.2936 | 1.2876 | | printed |
+| Rail minimum, 127-bit stream, `stream` (V) | 1.2881 | 1.2899 | 1.2877 | 1.2860 | 1.2832 | | printed |
+| Model less `stream` (mV) | +5.4 | +3.9 | -0.4 | +7.6 | +4.4 | within 15 | met |
+| Release, model (ns) | 154.4 | 233.5 | 229.1 | 120.2 | 119.2 | | printed |
+| Rail minimum, 10,000-bit stream (V, stretch) | 1.2935 | 1.2938 | 1.2872 | 1.2936 | 1.2876 | at least 1.22 | met |
+| Long-stream ripple (mV) | 8.2 | 6.4 | 11.5 | 6.7 | 13.5 | | printed |
+| Sampled signal after the worst reversal (mV) | 221 | 218 | 217 | 222 | 218 | at least 100 | met |
+| Input-referred noise, estimate (uV rms) | 496 | 436 | 601 | 392 | 539 | | printed |
+| log10 BER, estimate | -300 | -300 | -300 | -300 | -300 | at most -9 at ss_cold and ss_hot | met |
 
 The BER is an estimate, because ngspice has no periodic noise analysis. The signal is the carrier difference at the amplifier inputs at the first peak after the CLK edge, after the worst reversal of the 10,000-bit stream. The offset is the specification's 8 mV sigma, taken at 3 sigma, not the `offset` bench's result. The noise is the input-referred noise of the amplifier's input network and input pair from `.noise` at the corner, with the bias resistors making their full thermal noise, integrated up to half the inverse of an assumed 100 ps sampling aperture. The margin is several hundred sigma, so log10 of the BER is floored at -300 and printed so.
 
 ### Logic
 
-The test-mode logic is checked by its own self-checking bench in Icarus (`python3 -m biax.logic_bench`, bench `logic`) around a reference model of the logic, with a reset test that counts every output found unknown after reset. It goes through the kit's stock OpenROAD flow on sky130hd by `flow/run.sh` (bench `flow`, `make flow`), timed at ss_n40C_1v44, the slower of ss_n40C_1v44 and ss_100C_1v40 for this design, and at ff_n40C_1v56, with a 5 % derate. DOUT and INJ are constrained against the CLK pin, and SCAN_OUT against the falling edge at which the tester strobes it. The logic takes DOUT on the rising edge after its decision, as a flip-flop outside the macro does, into a register without reset that feeds the falling-edge check, and the flow pads DOUT's path for hold behind the gated tree's latency. The outputs are driven straight from their registers. The clock gate is the kit's integrated clock-gate cell. Figures of 9af9534 (`python3 -m biax.logic_bench` and `bash flow/run.sh`):
+The test-mode logic is checked by its own self-checking bench in Icarus (`python3 -m biax.logic_bench`, bench `logic`) around a reference model of the logic, with a reset test that counts every output found unknown after reset. It goes through the kit's stock OpenROAD flow on sky130hd by `flow/run.sh` (bench `flow`, `make flow`), timed at ss_n40C_1v44, the slower of ss_n40C_1v44 and ss_100C_1v40 for this design, and at ff_n40C_1v56, with a 5 % derate. DOUT and INJ are constrained against the CLK pin, and SCAN_OUT against the falling edge at which the tester strobes it. The logic takes DOUT on the rising edge after its decision, as a flip-flop outside the macro does, into a register without reset that feeds the falling-edge check, and the flow pads DOUT's path for hold behind the gated tree's latency. The outputs are driven straight from their registers. The clock gate is the kit's integrated clock-gate cell. Figures from the sign-off run of 3692afd (benches `logic` and `flow`):
 
 | Row | Limit | Result | Status |
 |---|---|---|---|
@@ -172,21 +175,21 @@ The test-mode logic is checked by its own self-checking bench in Icarus (`python
 
 ### Planted faults
 
-Each planted fault is a patch under tests/faults/ that signoff applies to a copy of the project, and each must turn a passing item into a failing one. The first four were caught in the sign-off runs of 96bcf0c. The common-mode injection was caught in a copy of the working tree with the final logic and core, with `patch -p1`, `make logic` and `signoff sim signoff/biax_tier.toml testmode --corner tt`, and the divider patch was rewritten for the renamed regulator; CI's run of this commit judges all five.
+Each planted fault is a patch under tests/faults/ that signoff applies to a copy of the project, and each must turn a passing item into a failing one. All five were caught in the sign-off runs of 3692afd, as below.
 
 | Fault | Patch | Configuration | Item it fails |
 |---|---|---|---|
-| The regulator's feedback tapped one unit of the divider too low | `ldo_divider_tap.patch` | biax_tier | `rail_working` (rail near 1.17 V) |
-| The core's input coupling capacitors drawn and netlisted ten times too small | `core_coupling_small.patch` | biax_tier | `sampled_signal` (model) |
+| The regulator's feedback tapped one unit of the divider too low | `ldo_divider_tap.patch` | biax_tier | `rail_working` (rail 1.179 V at tt, and none of its 10 runs gives a value, because the reset never releases) |
+| The core's input coupling capacitors drawn and netlisted ten times too small | `core_coupling_small.patch` | biax_tier | `sampled_signal` (model; 26.9 to 33.0 mV) |
 | The checker no longer counting an all-zero check register | `logic_all_zero.patch` | biax_tier | `logic_failures` |
-| The injector's INJ_N input wired to INJ_P, so the injection is common mode | `injection_common_mode.patch` | biax_tier | `loopback_errors` (74 errors in 148 bits at tt, in a copy) |
+| The injector's INJ_N input wired to INJ_P, so the injection is common mode | `injection_common_mode.patch` | biax_tier | `loopback_errors` (76 to 131 errors) |
 | The via that joins each input line to its track over the input pair left out of the core's layout | `core_input_via.patch` | sense_amp | `lvs` |
 
-The coupling fault drops the model's sampled signal from about 220 mV to about 41 mV, which is below the 100 mV of the plan's signal budget but still far from the BER limit, so it is judged on the signal row.
+The coupling fault drops the model's sampled signal from about 220 mV to 27 to 33 mV, below the 100 mV of the plan's signal budget, while log10 of the BER stays at -94 and -48 at ss_cold and ss_hot, where the BER row is judged, so it is judged on the signal row.
 
 ### Summary
 
-`signoff run signoff/biax_tier.toml` and `signoff run signoff/sense_amp.toml` on 96bcf0c both ended with SIGNOFF PASS. On this commit every row of the lock is met at every corner, ff_hot included, in every run named above, and `signoff/pending` lists what is open: the return's reservoir excess in `gap` (45.7 and 52.6 mV against 20 mV) and the three crossings outside the lock. The full sign-off of this commit is CI's, and `.ci/run` prints each run's time after each configuration.
+In the clean-clone `.ci/run` of 3692afd, `signoff run signoff/sense_amp.toml` ended with SIGNOFF PASS and `signoff run signoff/biax_tier.toml` with SIGNOFF OPEN: 63 of its 64 specification items passed at every corner, ff_hot included, its lock, goals and planted faults passed, and the one open item, the return's reservoir excess in `gap` (44.2 and 51.0 mV against 20 mV), is on the pending list. `signoff/pending` also lists the crossings outside the lock and the mismatch seeds at corners other than tt. `.ci/run` prints each run's time after each configuration.
 
 ## Setting up
 
@@ -195,7 +198,7 @@ The machine needs the SKY130 kit under `$PDK_ROOT`, ngspice with its d_cosim Ica
     make sim CORNER=tt TEMP=27 VTX=1.8     # whole receiver over the coil, 127-bit PRBS-7 stream
     make test                              # synthesises the logic, then runs the pytest suite
 
-`make layout` draws the sense-amplifier core into build/layout/sense_amp.gds and writes doc/sense_amp_layout.png from it. Every target that simulates the receiver makes the layout first, because the configuration simulates the core's extracted netlist. `make corners` runs every bench at the five corners, `make mc` the mismatch benches with 30 seeds, `make testmode` the production loopback at every corner, `make gaps` the `gap` bench with 70 and 250 ns gaps and a 400 ns weak spell at every corner, `make phase` sweeps the CLK phase of `stream` at every corner and prints each corner's error-free window, `make model` fits the link model at each corner and prints its rail minimum, long-stream rail minimum and ripple and BER, each naming its corner, `make flow` places and routes the logic into build/flow, `make plots` redraws doc/startup_ff_cold.png from a fresh `stream` run at ff_cold, and `make crossed` runs the benches at the crossings of doc/corners.rst. `make datasheet` writes doc/datasheet.md and its plots from the last `signoff run signoff/biax_tier.toml` and `make phase`; RUN_NAME and PHASE_NAME set how it names them. `.ci/run` installs what it uses, builds the logic and the layout from source, runs the tests and then `signoff run` on each configuration in `signoff/`.
+`make layout` draws the sense-amplifier core into build/layout/sense_amp.gds and writes doc/sense_amp_layout.png from it. Every target that simulates the receiver makes the layout first, because the configuration simulates the core's extracted netlist. `make corners` runs every bench at the five corners, `make mc` the mismatch benches with 30 seeds, `make testmode` the production loopback at every corner, `make gaps` the `gap` bench with 70 and 250 ns gaps and a 400 ns weak spell at every corner, `make phase` sweeps the CLK phase of `stream` at every corner and prints each corner's error-free window, `make model` fits the link model at each corner and prints its rail minimum, long-stream rail minimum and ripple and BER, each naming its corner, `make flow` places and routes the logic into build/flow, `make plots` redraws doc/startup_ff_cold.png from a fresh `stream` run at ff_cold, and `make crossed` runs the benches at the crossings of doc/corners.rst. `make datasheet` writes doc/datasheet.md and its plots from the last `signoff run signoff/biax_tier.toml` and `make phase`, or from the folders that SIGNOFF_RUN and PHASE_RUN name; RUN_NAME and PHASE_NAME set how it names them. `.ci/run` installs what it uses, builds the logic and the layout from source, runs the tests and then `signoff run` on each configuration in `signoff/`.
 
 ## Layout of the repository
 

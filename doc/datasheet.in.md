@@ -42,19 +42,19 @@ The receive coil is tuned to 1 GHz by a MIM capacitor. A cross-coupled CMOS rect
 |---|---|
 | Transmit driver supply | 1.62 to 1.98 V |
 | Temperature | -40 to 85 C |
-| Load | 0.5 mA sink from VRAIL |
+| Load | 0.5 mA sink from VRAIL. The rail's window and the reset's release are specified at this load only; a lighter load is outside the operating conditions |
 | VREF | 0.90 V through 1 kohm, settled before the carrier starts |
 | CLK | 250 MHz, 50 ps edges through 50 ohm, rising 2.9 ns after each bit boundary |
-| Forced rail in test mode | 1.50 V (1.44 V at the slow corners, 1.56 V at ff_cold) |
+| Forced rail in test mode | 1.50 V (1.44 V at the slow corners, 1.56 V at the fast corners) |
 | Coils | lumped pi model each, Ls 17 nH, Rs 19 ohm, Cs 95 fF, Cox 180 fF, Csi 39 fF, Rsi 920 ohm, k = 0.36 |
 
-The corners are tt (driver 1.80 V, 27 C), ss_cold and ss_hot (1.62 V, -40 and 85 C, resistors and capacitors high) and ff_cold (1.98 V, -40 C, low). The transmitter is part of every bench and never of the macro.
+The corners are tt (driver 1.80 V, 27 C), ss_cold and ss_hot (1.62 V, -40 and 85 C, resistors and capacitors high) and ff_cold and ff_hot (1.98 V, -40 and 85 C, low). The transmitter is part of every bench and never of the macro.
 
 VREF must be settled before the carrier starts, because the reset compares the divided rail with VREF and the rail's target is itself set by VREF. A late VREF delays the release until VREF has settled, and the rail is then in its window, but this case is not part of the specification. If the carrier stops or weakens after release, RAIL_OK falls once the reservoir sags under about 1.41 V, the regulator restarts from its soft start, and RAIL_OK rises again after the carrier returns.
 
 ## Results
 
-Every figure in this table is from {run}, at the four corners. The column "From" says what was simulated. "Extracted core" means the whole bench with the drawn sense amplifier as its extracted netlist and the other blocks as schematics with junction areas and estimated wire loads, "schematic" a block bench without the drawn core, "model" the link model fitted from its own block runs at the same corner, "RTL in Icarus" the logic's self-checking bench, and "place and route" the kit's stock OpenROAD flow on the logic. Typical is the plain tt run where the row has one.
+Every figure in this table is from {run}. The column "Corners" names the corners a row was run at, "all" for the five, and "none" for the logic's RTL bench, which no corner bears on, and its place and route, which times the cells at their library's own slow and fast corners. The column "From" says what was simulated. "Extracted core" means the whole bench with the drawn sense amplifier as its extracted netlist and the other blocks as schematics with junction areas and estimated wire loads, "schematic" a block bench without the drawn core, "model" the link model fitted from its own block runs at the same corner, "RTL in Icarus" the logic's self-checking bench, and "place and route" the kit's stock OpenROAD flow on the logic. Typical is the plain tt run where the row has one.
 
 {results}
 
@@ -78,7 +78,7 @@ Start-up from carrier-on at each corner (the same runs).
 
 ![Start-up](datasheet_startup.png)
 
-Regulator loop gain at 50 uA (solid) and 0.8 mA (dashed) at each corner's reservoir level ({run}, `stability`, schematic). The dashed line in the phase plot is the 45 deg limit.
+Regulator loop gain at 50 uA (solid) and 0.8 mA (dashed) at each corner's reservoir level ({run}, `stability`, schematic). The dashed line in the phase plot is the 45 deg limit. The loop is stable at 50 uA, but the rail's window and the release are specified at the 0.5 mA load only.
 
 ![Regulator loop gain](datasheet_loop_gain.png)
 

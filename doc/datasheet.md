@@ -30,7 +30,7 @@ The receive coil is tuned to 1 GHz by a MIM capacitor. A cross-coupled CMOS rect
 | VREF | analog in | 0.90 V | Reference for the regulator, clamp, reset and amplifier inputs; drives gates only and draws under 1 uA in every state |
 | VSS | ground | 0 V | |
 | CLK | in | VRAIL | 250 MHz sampling clock, rising at the carrier peak |
-| DOUT | out | VRAIL | Recovered data, low while RAIL_OK is low. A flip-flop on VRAIL takes each decision on the rising CLK edge after its own sampling edge. At the slow corners DOUT crosses half the rail at most 1.73 ns after the sampling edge at the CLK pin in the stream, and 2.04 ns for either reversal with the rail at 1.22 V. It changes no earlier than 0.79 ns after a rising edge in the stream. The load is 5 fF and the D input of one sky130_fd_sc_hd__dfrtp_1 (`stream` on 74bf99f and `holdopen` on 9af9534, extracted core) |
+| DOUT | out | VRAIL | Recovered data, low while RAIL_OK is low. A flip-flop on VRAIL takes each decision on the rising CLK edge after its own sampling edge. At the slow corners DOUT crosses half the rail at most 1.73 ns after the sampling edge at the CLK pin in the stream, and 2.04 ns for either reversal with the rail at 1.22 V. It changes no earlier than 0.79 ns after a rising edge in the stream. The load is 5 fF and the D input of one sky130_fd_sc_hd__dfrtp_1 |
 | RAIL_OK | out | VRAIL | High once the rail is good; low again when the reservoir falls under about 1.41 V, outside test mode |
 | TEST_EN | in | VRAIL | Test mode; low holds the logic in reset with its clock gated off |
 | SCAN_EN, SCAN_IN | in | VRAIL | Scan control |
@@ -42,79 +42,105 @@ The receive coil is tuned to 1 GHz by a MIM capacitor. A cross-coupled CMOS rect
 |---|---|
 | Transmit driver supply | 1.62 to 1.98 V |
 | Temperature | -40 to 85 C |
-| Load | 0.5 mA sink from VRAIL |
+| Load | 0.5 mA sink from VRAIL. The rail's window and the reset's release are specified at this load only; a lighter load is outside the operating conditions |
 | VREF | 0.90 V through 1 kohm, settled before the carrier starts |
 | CLK | 250 MHz, 50 ps edges through 50 ohm, rising 2.9 ns after each bit boundary |
-| Forced rail in test mode | 1.50 V (1.44 V at the slow corners, 1.56 V at ff_cold) |
+| Forced rail in test mode | 1.50 V (1.44 V at the slow corners, 1.56 V at the fast corners) |
 | Coils | lumped pi model each, Ls 17 nH, Rs 19 ohm, Cs 95 fF, Cox 180 fF, Csi 39 fF, Rsi 920 ohm, k = 0.36 |
 
-The corners are tt (driver 1.80 V, 27 C), ss_cold and ss_hot (1.62 V, -40 and 85 C, resistors and capacitors high) and ff_cold (1.98 V, -40 C, low). The transmitter is part of every bench and never of the macro.
+The corners are tt (driver 1.80 V, 27 C), ss_cold and ss_hot (1.62 V, -40 and 85 C, resistors and capacitors high) and ff_cold and ff_hot (1.98 V, -40 and 85 C, low). The transmitter is part of every bench and never of the macro.
 
 VREF must be settled before the carrier starts, because the reset compares the divided rail with VREF and the rail's target is itself set by VREF. A late VREF delays the release until VREF has settled, and the rail is then in its window, but this case is not part of the specification. If the carrier stops or weakens after release, RAIL_OK falls once the reservoir sags under about 1.41 V, the regulator restarts from its soft start, and RAIL_OK rises again after the carrier returns.
 
 ## Results
 
-Every figure in this table is from `signoff run signoff/biax_tier.toml` on 96bcf0c, at the four corners. The column "From" says what was simulated. "Extracted core" means the whole bench with the drawn sense amplifier as its extracted netlist and the other blocks as schematics with junction areas and estimated wire loads, "schematic" a block bench without the drawn core, "model" the link model fitted from its own block runs at the same corner, "RTL in Icarus" the logic's self-checking bench, and "place and route" the kit's stock OpenROAD flow on the logic. Typical is the plain tt run where the row has one.
+Every figure in this table is from `signoff run signoff/biax_tier.toml` in the clean-clone `.ci/run` of 3692afd. The column "Corners" names the corners a row was run at, "all" for the five, and "none" for the logic's RTL bench, which no corner bears on, and its place and route, which times the cells at their library's own slow and fast corners. The column "From" says what was simulated. "Extracted core" means the whole bench with the drawn sense amplifier as its extracted netlist and the other blocks as schematics with junction areas and estimated wire loads, "schematic" a block bench without the drawn core, "model" the link model fitted from its own block runs at the same corner, "RTL in Icarus" the logic's self-checking bench, and "place and route" the kit's stock OpenROAD flow on the logic. Typical is the plain tt run where the row has one.
 
-| Row | Limit | Least | Typical | Greatest | Unit | From | Status |
-|---|---|---|---|---|---|---|---|
-| rail minimum through the PRBS-7 stream | at least 1.22 | 1.281 | 1.283 | 1.288 | V | extracted core | met |
-| rail maximum through the PRBS-7 stream | at most 1.38 | 1.34 | 1.342 | 1.36 | V | extracted core | met |
-| rectifier output peak from carrier-on, before and after reset release | at most 1.95 | 1.627 | 1.627 | 1.686 | V | extracted core | met |
-| bit errors over the coil | at most 0 | 0 | 0 | 0 |  | extracted core | met |
-| bits compared over the coil | at least 127 | 150 | 171 | 184 |  | extracted core | met |
-| carrier-on to reset release | at most 300 | 100.7 | 152.1 | 236.5 | ns | extracted core | met |
-| first bit after reset release is correct (1 = correct) | at least 1 | 1 | 1 | 1 |  | extracted core | met |
-| rail minimum through the stream, typical corner | at least 1.22 | 1.283 | 1.283 | 1.283 | V | extracted core | met |
-| bit errors over the coil, typical corner | at most 0 | 0 | 0 | 0 |  | extracted core | met |
-| bit errors in test-mode loopback, read on the scan pins | at most 0 | 0 | 0 | 0 |  | extracted core | met |
-| bits checked in test-mode loopback | at least 127 | 145 | 148 | 149 |  | extracted core | met |
-| sense-amplifier input-referred offset sigma, before trim | at most 8 | 3.549 | 3.736 | 4.003 | mV | extracted core | met |
-| regulated rail at full load, mean and 3 sigma of mismatch | at least 1.22, at most 1.38 | 1.29 |  | 1.31 | V | schematic | met |
-| reservoir voltage with the clamp sinking its design current, mean plus 3 sigma | at most 1.95 | 1.603 |  | 1.618 | V | schematic | met |
-| macro quiescent current, load excluded, logic in reset; VRECT held at 1.55 V, carrier off with both coils attached, CLK running at 250 MHz, and the clamp's trim where a start at that level leaves it 10 us after rail_up rises (`quiescent` on 74bf99f) | at most 180 | 175.2 | 175.2 | 175.2 | uA | extracted core | met |
-| regulator loop phase margin, worst over load | at least 45 | 60.55 | 62.03 | 69.32 | deg | schematic | met |
-| shunt clamp loop phase margin | at least 45 | 48.55 | 52.2 | 57.03 | deg | schematic | met |
-| bias reference start-up, worst of a fast and a slow reservoir ramp | at most 100 | 20.8 | 22.64 | 46.36 | ns | schematic | met |
-| log10 BER with 3-sigma offset and noise from .noise (model) | at most -9 | -300 |  | -300 |  | model | met |
-| model rail minimum, 127-bit stream, tt | printed | 1.283 | 1.283 | 1.283 | V | model | printed |
-| model rail minimum, 127-bit stream, ss_cold | printed | 1.287 |  | 1.287 | V | model | printed |
-| model rail minimum, 127-bit stream, ss_hot | printed | 1.28 |  | 1.28 | V | model | printed |
-| model rail minimum, 127-bit stream, ff_cold | printed | 1.288 |  | 1.288 | V | model | printed |
-| transistor rail minimum, ss_cold | printed | 1.288 |  | 1.288 | V | extracted core | printed |
-| transistor rail minimum, ss_hot | printed | 1.281 |  | 1.281 | V | extracted core | printed |
-| transistor rail minimum, ff_cold | printed | 1.288 |  | 1.288 | V | extracted core | printed |
-| power delivered at 1.30 V with the rail in its window, 1.98 V driver | at least 1 | 3.742 | 3.742 | 3.742 | mW | extracted core | met (stretch) |
-| rail minimum over a 10,000-bit stream (model) | at least 1.22 | 1.28 | 1.283 | 1.288 | V | model | met (stretch) |
-| self-checking bench failures | at most 0 | 0 | 0 | 0 |  | RTL in Icarus | met |
-| outputs compared by the self-checking bench | at least 127 | 12735 | 12735 | 12735 |  | RTL in Icarus | met |
-| outputs unknown after reset in Icarus | at most 0 | 0 | 0 | 0 |  | RTL in Icarus | met |
-| setup slack at the slow corner, 5% derate | at least 0 | 0.0718 | 0.0718 | 0.0718 | ns | place and route | met |
-| hold slack at the slow corner, 5% derate | at least 0 | 0.4486 | 0.4486 | 0.4486 | ns | place and route | met |
-| setup slack at the fast corner, 5% derate | at least 0 | 0.0679 | 0.0679 | 0.0679 | ns | place and route | met |
-| hold slack at the fast corner, 5% derate | at least 0 | 0.1428 | 0.1428 | 0.1428 | ns | place and route | met |
-| DRC and antenna violations after detailed routing | at most 0 | 0 | 0 | 0 |  | place and route | met |
-| largest terminal-to-terminal voltage of any rectifier switch through the stream (second review, case 1) | at most 1.95 | 1.826 | 1.884 | 1.897 | V | extracted core | met |
-| reservoir minimum from reset release through the stream, the regulator's headroom at 0.68 mA (R23) | at least 1.45 | 1.453 | 1.514 | 1.583 | V | extracted core | met |
-| regulator loop phase margin at the ends of the reservoir's working range behind the clamp (R21) | at least 45 | 63.32 |  | 72.85 | deg | schematic | met |
-| regulated rail at full load with the reservoir at the ends of its working range behind the clamp (R21) | at least 1.22, at most 1.38 | 1.297 |  | 1.3 | V | schematic | met |
-| the same, rectifier alone with the reservoir held at the clamp level | at most 1.95 | 1.785 | 1.876 | 1.876 | V | schematic | met |
-| rectifier current with the carrier off and the reservoir at 1.95 V (R1) | at most 5 | 1.99 | 2.849 | 4.05 | uA | schematic | met |
-| tank swing with the carrier off, no oscillation (R1) | at most 10 | 2.478e-10 | 2.82e-10 | 4.97e-09 | mV | schematic | met |
-| reservoir peak under an 85 mV/ns ramp with the main bias held off (R2) | at most 1.95 | 1.633 | 1.662 | 1.693 | V | schematic | met |
-| first decision after the input hold opens at four carrier phases (R10) | at least 1 | 1 |  | 1 |  | extracted core | met |
-| input difference left when the hold opens (R10) | at least -10, at most 10 | -3.152 |  | 4.111 | mV | extracted core | met |
-| settled rail above the same sample's release threshold (second review, case 4) | at least 0 | 0.0527 |  | 0.07548 | V | schematic | met |
-| power chain alone from a link stand-in: reservoir start to release | at most 300 | 101.4 | 162.3 | 257.2 | ns | schematic | met |
-| power chain alone: rail minimum from release | at least 1.22 | 1.282 | 1.285 | 1.288 | V | schematic | met |
-| power chain alone: rail maximum from release | at most 1.38 | 1.339 | 1.339 | 1.353 | V | schematic | met |
-| power chain alone, stronger link that pushes the reservoir to the clamp: rail minimum from release | at least 1.22 | 1.284 | 1.285 | 1.288 | V | schematic | met |
-| power chain alone, stronger link: rail maximum from release | at most 1.38 | 1.339 | 1.34 | 1.342 | V | schematic | met |
-| forced rail to reset release in test mode (R15) | at most 300 | 16.6 | 20.83 | 30.07 | ns | extracted core | met |
-| rail droop after a 100 mV, 1 ns reservoir step (R5) | printed | 14.38 | 15.23 | 44.41 | mV | schematic | printed |
-| carrier difference at the amplifier inputs at the first peak after the CLK edge, worst reversal of a 10,000-bit stream (model, the plan's signal budget) | at least 100 | 216.6 | 222.2 | 225.4 | mV | model | met |
-| current drawn from the VREF pin (R16) | printed | 0.01765 | 0.01765 | 0.01765 | uA | extracted core | printed |
-| tank swing in the quiescent state, no oscillation (R1) | at most 10 | 0.05255 | 0.05255 | 0.05255 | mV | extracted core | met |
+| Row | Limit | Least | Typical | Greatest | Unit | From | Corners | Status |
+|---|---|---|---|---|---|---|---|---|
+| rail minimum through the PRBS-7 stream | at least 1.22 | 1.283 | 1.288 | 1.29 | V | extracted core | all | met |
+| rail maximum through the PRBS-7 stream | at most 1.38 | 1.334 | 1.337 | 1.357 | V | extracted core | all | met |
+| rectifier output peak from carrier-on, before and after reset release | at most 1.95 | 1.61 | 1.634 | 1.693 | V | extracted core | all | met |
+| bit errors over the coil | at most 0 | 0 | 0 | 0 |  | extracted core | all | met |
+| bits compared over the coil | at least 127 | 147 | 168 | 180 |  | extracted core | all | met |
+| carrier-on to reset release | at most 300 | 114.1 | 159.2 | 243.2 | ns | extracted core | all | met |
+| first bit after reset release is correct (1 = correct) | at least 1 | 1 | 1 | 1 |  | extracted core | all | met |
+| rail minimum through the stream, typical corner | at least 1.22 | 1.288 | 1.288 | 1.288 | V | extracted core | tt | met |
+| bit errors over the coil, typical corner | at most 0 | 0 | 0 | 0 |  | extracted core | tt | met |
+| bit errors in test-mode loopback, read on the scan pins | at most 0 | 0 | 0 | 0 |  | extracted core | all | met |
+| bits checked in test-mode loopback | at least 127 | 143 | 153 | 159 |  | extracted core | all | met |
+| sense-amplifier input-referred offset sigma, before trim | at most 8 | 3.649 | 3.814 | 4.002 | mV | extracted core | all | met |
+| regulated rail at full load, mean and 3 sigma of mismatch | at least 1.22, at most 1.38 | 1.29 |  | 1.31 | V | schematic | tt | met |
+| reservoir voltage with the clamp sinking its design current, mean plus 3 sigma | at most 1.95 | 1.626 |  | 1.662 | V | schematic | tt | met |
+| macro quiescent current, load excluded, logic in reset; VRECT held at 1.55 V, carrier off with both coils attached, CLK running at 250 MHz, and the clamp's trim where a start at that level leaves it 10 us after rail_up rises | at most 180 | 175.2 | 175.2 | 175.2 | uA | extracted core | tt | met |
+| regulator loop phase margin, worst over load | at least 45 | 61.14 | 63.58 | 72.2 | deg | schematic | all | met |
+| shunt clamp loop phase margin | at least 45 | 52.56 | 56.88 | 63.63 | deg | schematic | all | met |
+| bias reference start-up, worst of a fast and a slow reservoir ramp | at most 100 | 9.954 | 10.94 | 76.08 | ns | schematic | all | met |
+| log10 BER with 3-sigma offset and noise from .noise (model) | at most -9 | -300 |  | -300 |  | model | ss_cold, ss_hot | met |
+| model rail minimum, 127-bit stream, tt | printed | 1.293 | 1.293 | 1.293 | V | model | tt | printed |
+| model rail minimum, 127-bit stream, ss_cold | printed | 1.294 |  | 1.294 | V | model | ss_cold | printed |
+| model rail minimum, 127-bit stream, ss_hot | printed | 1.287 |  | 1.287 | V | model | ss_hot | printed |
+| model rail minimum, 127-bit stream, ff_cold | printed | 1.294 |  | 1.294 | V | model | ff_cold | printed |
+| model rail minimum, 127-bit stream, ff_hot | printed | 1.288 |  | 1.288 | V | model | ff_hot | printed |
+| transistor rail minimum, ss_cold | printed | 1.29 |  | 1.29 | V | extracted core | ss_cold | printed |
+| transistor rail minimum, ss_hot | printed | 1.288 |  | 1.288 | V | extracted core | ss_hot | printed |
+| transistor rail minimum, ff_cold | printed | 1.286 |  | 1.286 | V | extracted core | ff_cold | printed |
+| transistor rail minimum, ff_hot | printed | 1.283 |  | 1.283 | V | extracted core | ff_hot | printed |
+| power delivered at 1.30 V with the rail in its window, 1.98 V driver | at least 1 | 3.705 | 3.705 | 3.705 | mW | extracted core | tt | met (stretch) |
+| rail minimum over a 10,000-bit stream (model) | at least 1.22 | 1.287 | 1.293 | 1.294 | V | model | all | met (stretch) |
+| self-checking bench failures | at most 0 | 0 | 0 | 0 |  | RTL in Icarus | none | met |
+| outputs compared by the self-checking bench | at least 127 | 13095 | 13095 | 13095 |  | RTL in Icarus | none | met |
+| outputs unknown after reset in Icarus | at most 0 | 0 | 0 | 0 |  | RTL in Icarus | none | met |
+| setup slack at the slow corner, 5% derate | at least 0 | 0.1729 | 0.1729 | 0.1729 | ns | place and route | none | met |
+| hold slack at the slow corner, 5% derate | at least 0 | 0.5091 | 0.5091 | 0.5091 | ns | place and route | none | met |
+| setup slack at the fast corner, 5% derate | at least 0 | 0.7939 | 0.7939 | 0.7939 | ns | place and route | none | met |
+| hold slack at the fast corner, 5% derate | at least 0 | 0.154 | 0.154 | 0.154 | ns | place and route | none | met |
+| DRC and antenna violations after detailed routing | at most 0 | 0 | 0 | 0 |  | place and route | none | met |
+| largest terminal-to-terminal voltage of any rectifier switch through the stream (second review, case 1) | at most 1.95 | 1.837 | 1.876 | 1.916 | V | extracted core | all | met |
+| reservoir minimum from reset release through the stream, the regulator's headroom at 0.68 mA (R23) | at least 1.45 | 1.496 | 1.541 | 1.577 | V | extracted core | all | met |
+| regulator loop phase margin at the ends of the reservoir's working range behind the clamp (R21) | at least 45 | 64.15 |  | 74.33 | deg | schematic | all | met |
+| regulated rail at full load with the reservoir at the ends of its working range behind the clamp (R21) | at least 1.22, at most 1.38 | 1.297 |  | 1.3 | V | schematic | all | met |
+| the same, rectifier alone with the reservoir held at the clamp level | at most 1.95 | 1.8 | 1.886 | 1.921 | V | schematic | all | met |
+| rectifier current with the carrier off and the reservoir at 1.95 V (R1) | at most 5 | 1.944 | 2.78 | 3.949 | uA | schematic | all | met |
+| tank swing with the carrier off, no oscillation (R1) | at most 10 | 3.821e-10 | 9.319e-10 | 5.284e-09 | mV | schematic | all | met |
+| reservoir peak under an 85 mV/ns ramp with the main bias held off (R2) | at most 1.95 | 1.661 | 1.7 | 1.729 | V | schematic | all | met |
+| first decision after the input hold opens at four carrier phases (R10) | at least 1 | 1 |  | 1 |  | extracted core | all | met |
+| input difference left when the hold opens (R10) | at least -10, at most 10 | -3.803 |  | 3.956 | mV | extracted core | all | met |
+| a 0 after a 1 and a 1 after a 0, each taken from dout by a kit flip-flop on the next rising clk edge, with the core at the corner's rail, 1.22 V slow and 1.38 V fast (R28) | at least 1 | 1 |  | 1 |  | extracted core | all | met |
+| the later of dout's two reversals, from the rising clk edge at the pin, core at the corner's rail | printed | 0.9221 |  | 2.035 | ns | extracted core | all | printed |
+| latest crossing of half the rail by dout after its sampling edge at the clk pin, through the stream | printed | 1.05 | 1.361 | 1.73 | ns | extracted core | all | printed |
+| earliest change of dout after a rising clk edge at the pin, the hold budget of the flip-flop that takes it | printed | 0.7898 | 1.055 | 1.379 | ns | extracted core | all | printed |
+| settled rail above the same sample's release threshold (second review, case 4) | at least 0 | 0.02732 |  | 0.04625 | V | schematic | tt | met |
+| power chain alone from a link stand-in: reservoir start to release | at most 300 | 111.8 | 169.4 | 265.4 | ns | extracted core | all | met |
+| power chain alone: rail minimum from release | at least 1.22 | 1.295 | 1.295 | 1.3 | V | extracted core | all | met |
+| power chain alone: rail maximum from release | at most 1.38 | 1.333 | 1.34 | 1.343 | V | extracted core | all | met |
+| power chain alone, stronger link that pushes the reservoir to the clamp: rail minimum from release | at least 1.22 | 1.295 | 1.296 | 1.3 | V | extracted core | all | met |
+| power chain alone, stronger link: rail maximum from release | at most 1.38 | 1.336 | 1.341 | 1.343 | V | extracted core | all | met |
+| bits of the pattern shifted in on SCAN_IN that do not come back behind the two counts (R35) | at most 0 | 0 | 0 | 0 |  | extracted core | all | met |
+| power chain alone, 40 ns gap of the link after release: rail minimum whenever RAIL_OK is high (R24) | at least 1.22 | 1.236 | 1.241 | 1.25 | V | extracted core | all | met |
+| power chain alone, 40 ns gap: rail maximum whenever RAIL_OK is high (R24) | at most 1.38 | 1.335 | 1.342 | 1.347 | V | extracted core | all | met |
+| power chain alone, 40 ns gap: link's return to RAIL_OK high again (R24) | at most 300 | 68.42 | 91.17 | 126.8 | ns | extracted core | all | met |
+| power chain alone, 400 ns weak spell after release: rail minimum whenever RAIL_OK is high (R24) | at least 1.22 | 1.254 | 1.265 | 1.284 | V | extracted core | all | met |
+| power chain alone, 400 ns weak spell: rail maximum whenever RAIL_OK is high (R24, R25) | at most 1.38 | 1.333 | 1.339 | 1.344 | V | extracted core | all | met |
+| power chain alone, 400 ns weak spell: link's return to RAIL_OK high again (R24) | at most 300 | 82.84 | 95.83 | 156.6 | ns | extracted core | all | met |
+| power chain alone, rail overshooting 1.35 V before the release delay ends: rail at the withheld release (R38) | at least 1.22, at most 1.38 | 1.289 | 1.31 | 1.314 | V | extracted core | all | met |
+| current into the VREF pin with the carrier off and the rail down, every block that VREF reaches on the rail (R27) | at least -1, at most 1 | -0.0002315 | -0.0002315 | 3.366e-05 | uA | extracted core | all | met |
+| current into the VREF pin in operation after release (R27) | at least -1, at most 1 | -0.5959 | -0.2047 | -0.09987 | uA | extracted core | all | met |
+| forced rail to reset release in test mode (R15) | at most 300 | 54.31 | 78.27 | 121 | ns | extracted core | all | met |
+| rail droop after a 100 mV, 1 ns reservoir step (R5) | printed | 14.46 | 15.48 | 53.57 | mV | schematic | all | printed |
+| carrier difference at the amplifier inputs at the first peak after the CLK edge, worst reversal of a 10,000-bit stream (model, the plan's signal budget) | at least 100 | 216.7 | 221.5 | 221.8 | mV | model | all | met |
+| current drawn from the VREF pin (R16) | printed | 0.006233 | 0.006233 | 0.006233 | uA | extracted core | tt | printed |
+| the clamp's shunt device, part of the quiescent current | printed | 0.06526 | 0.06526 | 0.06526 | uA | extracted core | tt | printed |
+| the clamp's trim integrator where the quiescent run starts it | printed | 1.083 | 1.083 | 1.083 | V | extracted core | tt | printed |
+| the trim integrator's rise over the microsecond before the quiescent run starts it | printed | 1.982 | 1.982 | 1.982 | mV | extracted core | tt | printed |
+| tank swing in the quiescent state, no oscillation (R1) | at most 10 | 0.05028 | 0.05028 | 0.05028 | mV | extracted core | tt | met |
+| rail minimum whenever RAIL_OK is high, through a 40 ns carrier gap after release and the return (R24, R37) | at least 1.22 | 1.234 |  | 1.238 | V | extracted core | ss_hot, ff_hot | met |
+| rail maximum whenever RAIL_OK is high, through the gap and the return (R24) | at most 1.38 | 1.335 |  | 1.357 | V | extracted core | ss_hot, ff_hot | met |
+| carrier's return to RAIL_OK high again for good (R24) | at most 300 | 77.95 |  | 127.8 | ns | extracted core | ss_hot, ff_hot | met |
+| first bit after the re-release is correct (1 = correct) | at least 1 | 1 |  | 1 |  | extracted core | ss_hot, ff_hot | met |
+| reservoir peak after the carrier's return (R25) | at most 1.95 | 1.618 |  | 1.659 | V | extracted core | ss_hot, ff_hot | met |
+| largest terminal-to-terminal voltage of any rectifier switch from the gap to the end of the run (R25, R39) | at most 1.95 | 1.845 |  | 1.899 | V | extracted core | ss_hot, ff_hot | met |
+| reservoir peak after the return above the first start's, zero where it stays below (R39) | at most 20 | 44.21 |  | 51.02 | mV | extracted core | ss_hot, ff_hot | missed |
 
 Rows with no figure in this run: none.
 
@@ -122,10 +148,11 @@ The link model agrees with the transistors on the rail minimum through the 127-b
 
 | Goal | Result | Status |
 |---|---|---|
-| model_error_tt_v | 0.00019 (at most 0.015) | pass |
-| model_error_ss_cold_v | 0.00144 (at most 0.015) | pass |
-| model_error_ss_hot_v | 0.00118 (at most 0.015) | pass |
-| model_error_ff_cold_v | 0.00056 (at most 0.015) | pass |
+| model_error_tt_v | 0.00538 (at most 0.015) | pass |
+| model_error_ss_cold_v | 0.00386 (at most 0.015) | pass |
+| model_error_ss_hot_v | 0.00043 (at most 0.015) | pass |
+| model_error_ff_cold_v | 0.00762 (at most 0.015) | pass |
+| model_error_ff_hot_v | 0.00441 (at most 0.015) | pass |
 
 The model fits its parameters at each corner from block runs that it makes itself: the amplifier's input network at 1 GHz, the clamp's DC sweep and step, the transmitter and coils with the rectifier at held reservoir levels, the power-on reset's ramps, the regulator's DC sweep and its response, and `.noise` of the amplifier's input. The 127-bit start-up runs the power blocks and the drawn core as transistors, fed by the fitted link current, and the reset's release comes from its fitted threshold, charge and delay. The 10,000-bit stream, its ripple and the BER are equations in Python.
 
@@ -133,7 +160,7 @@ The BER is an estimate. ngspice has no periodic noise analysis and its devices m
 
 ## Curves
 
-Reservoir and rail through the 127-bit stream at each corner (`signoff run signoff/biax_tier.toml` on 96bcf0c, `stream`, extracted core). The dashed lines are the rail's window, and the dotted line is the reset release.
+Reservoir and rail through the 127-bit stream at each corner (`signoff run signoff/biax_tier.toml` in the clean-clone `.ci/run` of 3692afd, `stream`, extracted core). The dashed lines are the rail's window, and the dotted line is the reset release.
 
 ![Reservoir and rail through the stream](datasheet_stream.png)
 
@@ -141,15 +168,15 @@ Start-up from carrier-on at each corner (the same runs).
 
 ![Start-up](datasheet_startup.png)
 
-Regulator loop gain at 50 uA (solid) and 0.8 mA (dashed) at each corner's reservoir level (`signoff run signoff/biax_tier.toml` on 96bcf0c, `stability`, schematic). The dashed line in the phase plot is the 45 deg limit.
+Regulator loop gain at 50 uA (solid) and 0.8 mA (dashed) at each corner's reservoir level (`signoff run signoff/biax_tier.toml` in the clean-clone `.ci/run` of 3692afd, `stability`, schematic). The dashed line in the phase plot is the 45 deg limit. The loop is stable at 50 uA, but the rail's window and the release are specified at the 0.5 mA load only.
 
 ![Regulator loop gain](datasheet_loop_gain.png)
 
-Input-referred offset of the sense amplifier over 30 fixed seeds at each corner (`signoff run signoff/biax_tier.toml` on 96bcf0c, `offset`, extracted core, before trim).
+Input-referred offset of the sense amplifier over 30 fixed seeds at each corner (`signoff run signoff/biax_tier.toml` in the clean-clone `.ci/run` of 3692afd, `offset`, extracted core, before trim).
 
 ![Offset histogram](datasheet_offset.png)
 
-Bit errors of the stream against the CLK phase at each corner (`make phase`, tt on 96bcf0c and the other corners on 5f42533, whose stream circuits are the same, `stream`, extracted core). The bench's phase of 2.9 ns lies in the window that every corner shares.
+Bit errors of the stream against the CLK phase at each corner (`make phase` on 3692afd, `stream`, extracted core). The bench's phase of 2.9 ns lies in the window that every corner shares.
 
 ![CLK phase window](datasheet_phase.png)
 
