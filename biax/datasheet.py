@@ -16,17 +16,16 @@ from biax.measure import MeasureError, read_table, release_time
 from biax.phase import PhaseError, read_sweep
 from model.spice import SimulationError, number as spice_number
 
-CORNERS = ("tt", "ss_cold", "ss_hot", "ff_cold", "ff_hot")
-SLOW_CORNERS = ("ss_cold", "ss_hot")
-COLOURS = {"tt": "tab:green", "ss_cold": "tab:blue", "ss_hot": "tab:red", "ff_cold": "tab:purple",
-           "ff_hot": "tab:orange"}
+CONFIG = Path("signoff/biax_tier.toml")
+LOCK = Path("signoff/biax_tier.limits.toml")
+SLOW_PROCESS = "ss"
+# one colour a corner, in the lock's order
+PALETTE = ("tab:green", "tab:blue", "tab:red", "tab:purple", "tab:orange", "tab:brown", "tab:pink", "tab:olive")
 RAIL_WINDOW_V = (1.22, 1.38)
 RECT_LIMIT_V = 1.95
 
 CORE = "sense_amp"
 SOURCES = {"model": "model", "logic": "RTL in Icarus", "flow": "place and route"}
-# sources that no corner bears on, whose runs are filed under tt
-CORNERLESS = ("RTL in Icarus", "place and route")
 
 QUIESCENT_DECK = Path("benches/quiescent.sp")
 
@@ -95,12 +94,39 @@ def holds_cell(text, cell):
     return False
 
 
+def read_toml(path):
+    try:
+        with open(path, "rb") as handle:
+            return tomllib.load(handle)
+    except (OSError, tomllib.TOMLDecodeError) as error:
+        raise DatasheetError(f"cannot read {path}: {error}") from error
+
+
+def lock_corners(path=LOCK):
+    """The lock's corners in its order, and those of them at the slow process."""
+    corners = read_toml(path).get("corner", [])
+    if not corners or any("name" not in corner or "process" not in corner for corner in corners):
+        raise DatasheetError(f"{path} names no corners, or a corner without its name and process")
+    names = tuple(corner["name"] for corner in corners)
+    if len(names) > len(PALETTE):
+        raise DatasheetError(f"{path} has {len(names)} corners and the plots {len(PALETTE)} colours")
+    return names, tuple(corner["name"] for corner in corners if corner["process"] == SLOW_PROCESS)
+
+
+def colours(corners):
+    return dict(zip(corners, PALETTE))
+
+
 def core_benches(config, root=Path(".")):
     """Names of the benches whose deck holds the drawn core, which signoff simulates extracted."""
-    with open(root / config, "rb") as handle:
-        benches = tomllib.load(handle).get("bench", [])
+    benches = read_toml(root / config).get("bench", [])
     return {bench["name"] for bench in benches
             if "deck" in bench and holds_cell(deck_text(bench["deck"], root), CORE)}
+
+
+def cornerless_benches(config, root=Path(".")):
+    """Names of the benches that the configuration runs without corners, whose values signoff files under tt."""
+    return {bench["name"] for bench in read_toml(root / config).get("bench", []) if "no_corners" in bench}
 
 
 def source_of(figure, extracted):
@@ -110,17 +136,15 @@ def source_of(figure, extracted):
     return "extracted core" if bench in extracted else "schematic"
 
 
-def corners_text(entries, source):
-    """The corners a row's values come from, in the order of CORNERS."""
-    if source in CORNERLESS:
-        return "none"
+def corners_text(entries, corners):
+    """The corners a row's values come from, in the order of `corners`, the lock's."""
     named = {corner_of(where)[0] for where, _, _ in entries}
-    unknown = named - set(CORNERS)
+    unknown = named - set(corners)
     if unknown:
         raise DatasheetError(f"values at an unknown corner: {', '.join(sorted(unknown))}")
-    if named == set(CORNERS):
+    if named == set(corners):
         return "all"
-    return ", ".join(corner for corner in CORNERS if corner in named)
+    return ", ".join(corner for corner in corners if corner in named)
 
 
 def limit_text(spec):
@@ -151,8 +175,7 @@ def number(value):
 def read_specs(paths):
     specs = []
     for path in paths:
-        with open(path, "rb") as handle:
-            specs += tomllib.load(handle).get("spec", [])
+        specs += read_toml(path).get("spec", [])
     return specs
 
 
@@ -179,9 +202,9 @@ def quiescent_conditions(root=Path(".")):
             f"clamp's trim where a start at that level leaves it {settle * 1e6:g} us after rail_up rises")
 
 
-def results_table(specs, values, extracted, conditions=None):
-    """The results table; `conditions` adds words to the rows it names, whose limit files say
-    only what they measure."""
+def results_table(specs, values, extracted, corners, cornerless=(), conditions=None):
+    """The results table; `cornerless` names the benches that run without corners, and `conditions`
+    adds words to the rows it names, whose limit files say only what they measure."""
     conditions = conditions or {}
     lines = ["| Row | Limit | Least | Typical | Greatest | Unit | From | Corners | Status |",
              "|---|---|---|---|---|---|---|---|---|"]
@@ -197,8 +220,10 @@ def results_table(specs, values, extracted, conditions=None):
             lines.append(f"| {about} | {limit_text(spec)} | | | | {spec.get('unit', '')} | {source} | | not measured |")
             continue
         low, typical, high = spread(entries)
+        cornerless_row = spec["figure"].split(".", 1)[0] in cornerless
+        where_text = "none" if cornerless_row else corners_text(entries, corners)
         lines.append(f"| {about} | {limit_text(spec)} | {number(low)} | {number(typical)} | {number(high)} | "
-                     f"{spec.get('unit', '')} | {source} | {corners_text(entries, source)} | "
+                     f"{spec.get('unit', '')} | {source} | {where_text} | "
                      f"{status_text(spec, low, high)} |")
     return lines, missing
 
@@ -213,11 +238,11 @@ def row_values(values, row, corners=None):
     return chosen
 
 
-def dout_timing(values):
+def dout_timing(values, slow):
     """DOUT's latest delay after its sampling edge at the slow corners, in the stream and with the
     core at the bottom of the rail, and its earliest change at any corner."""
-    return {"dout_stream_slow": max(row_values(values, "dout_delay", SLOW_CORNERS)),
-            "dout_low_rail_slow": max(row_values(values, "reversal_delay", SLOW_CORNERS)),
+    return {"dout_stream_slow": max(row_values(values, "dout_delay", slow)),
+            "dout_low_rail_slow": max(row_values(values, "reversal_delay", slow)),
             "dout_earliest": min(row_values(values, "dout_change"))}
 
 
@@ -251,22 +276,23 @@ def save(pyplot, figure, output):
     pyplot.close(figure)
 
 
-def stream_tables(run):
+def stream_tables(run, corners):
     tables = {}
-    for corner in CORNERS:
+    for corner in corners:
         path = run / "spec" / "stream" / corner / "stream.dat"
         tables[corner] = read_table(path, ("vrail", "vrect", "rail_ok"))
     return tables
 
 
 def plot_stream(tables, output):
+    """One panel a corner, in the order of `tables`."""
     pyplot = pyplot_module()
-    rows = (len(CORNERS) + 1) // 2
-    figure, axes = pyplot.subplots(rows, 2, sharex=True, sharey=True, figsize=(7.0, 2.2 * rows), dpi=PLOT_DPI)
-    for axis in axes.flat[len(CORNERS):]:
+    rows = (len(tables) + 1) // 2
+    figure, axes = pyplot.subplots(rows, 2, sharex=True, sharey=True, figsize=(7.0, 2.2 * rows), dpi=PLOT_DPI,
+                                   squeeze=False)
+    for axis in axes.flat[len(tables):]:
         axis.set_visible(False)
-    for axis, corner in zip(axes.flat, CORNERS):
-        table = tables[corner]
+    for axis, (corner, table) in zip(axes.flat, tables.items()):
         time_ns = table["time"] * 1e9
         axis.plot(time_ns, table["vrect"], linewidth=0.4, color="tab:red", label="VRECT")
         axis.plot(time_ns, table["vrail"], linewidth=0.5, color="tab:blue", label="VRAIL")
@@ -279,9 +305,10 @@ def plot_stream(tables, output):
         axis.tick_params(labelsize=7)
     axes[0, 0].legend(loc="lower right", fontsize=6)
     for column in range(2):
-        lowest = [axis for axis in axes[:, column] if axis.get_visible()][-1]
-        lowest.xaxis.set_tick_params(labelbottom=True)
-        lowest.set_xlabel("time from carrier-on (ns)", fontsize=7)
+        shown = [axis for axis in axes[:, column] if axis.get_visible()]
+        if shown:
+            shown[-1].xaxis.set_tick_params(labelbottom=True)
+            shown[-1].set_xlabel("time from carrier-on (ns)", fontsize=7)
     for axis in axes[:, 0]:
         axis.set_ylabel("V", fontsize=7)
     save(pyplot, figure, output)
@@ -290,14 +317,14 @@ def plot_stream(tables, output):
 def plot_startup(tables, output, end_ns=320.0):
     pyplot = pyplot_module()
     figure, (upper, lower) = pyplot.subplots(2, 1, sharex=True, figsize=PLOT_SIZE, dpi=PLOT_DPI)
-    for corner in CORNERS:
-        table = tables[corner]
+    colour = colours(tables)
+    for corner, table in tables.items():
         time_ns = table["time"] * 1e9
         shown = time_ns <= end_ns
-        upper.plot(time_ns[shown], table["vrect"][shown], linewidth=0.5, color=COLOURS[corner], label=corner)
-        lower.plot(time_ns[shown], table["vrail"][shown], linewidth=0.6, color=COLOURS[corner])
+        upper.plot(time_ns[shown], table["vrect"][shown], linewidth=0.5, color=colour[corner], label=corner)
+        lower.plot(time_ns[shown], table["vrail"][shown], linewidth=0.6, color=colour[corner])
         release_ns = release_time(table["time"], table["rail_ok"], table["vrail"]) * 1e9
-        lower.axvline(release_ns, color=COLOURS[corner], linewidth=0.6, linestyle=":")
+        lower.axvline(release_ns, color=colour[corner], linewidth=0.6, linestyle=":")
     upper.axhline(RECT_LIMIT_V, color="black", linewidth=0.6, linestyle="--")
     for level in RAIL_WINDOW_V:
         lower.axhline(level, color="black", linewidth=0.6, linestyle="--")
@@ -309,17 +336,18 @@ def plot_startup(tables, output, end_ns=320.0):
     save(pyplot, figure, output)
 
 
-def plot_loop_gain(run, output):
+def plot_loop_gain(run, corners, output):
     pyplot = pyplot_module()
     figure, (upper, lower) = pyplot.subplots(2, 1, sharex=True, figsize=PLOT_SIZE, dpi=PLOT_DPI)
-    for corner in CORNERS:
+    colour = colours(corners)
+    for corner in corners:
         path = run / "spec" / "stability" / corner / "stability.dat"
         table = read_table(path, ("ldo_light_db", "ldo_light_deg", "ldo_heavy_db", "ldo_heavy_deg"))
         frequency = table["time"]
         for load, style in (("light", "-"), ("heavy", "--")):
-            upper.semilogx(frequency, table[f"ldo_{load}_db"], style, linewidth=0.7, color=COLOURS[corner],
+            upper.semilogx(frequency, table[f"ldo_{load}_db"], style, linewidth=0.7, color=colour[corner],
                            label=f"{corner}, {'50 uA' if load == 'light' else '0.8 mA'}")
-            lower.semilogx(frequency, table[f"ldo_{load}_deg"], style, linewidth=0.7, color=COLOURS[corner])
+            lower.semilogx(frequency, table[f"ldo_{load}_deg"], style, linewidth=0.7, color=colour[corner])
     upper.axhline(0, color="black", linewidth=0.6)
     lower.axhline(45, color="black", linewidth=0.6, linestyle="--")
     upper.set_ylabel("loop gain (dB)", fontsize=8)
@@ -350,13 +378,14 @@ def offset_samples(run, corner):
     return np.array(samples)
 
 
-def plot_offset(run, output):
+def plot_offset(run, corners, output):
     pyplot = pyplot_module()
     figure, axis = pyplot.subplots(figsize=PLOT_SIZE, dpi=PLOT_DPI)
     bins = np.arange(-15, 15.5, 1.5)
-    for corner in CORNERS:
+    colour = colours(corners)
+    for corner in corners:
         samples = offset_samples(run, corner)
-        axis.hist(samples, bins=bins, histtype="step", linewidth=1.0, color=COLOURS[corner],
+        axis.hist(samples, bins=bins, histtype="step", linewidth=1.0, color=colour[corner],
                   label=f"{corner}: sigma {np.std(samples, ddof=1):.2f} mV, {len(samples)} seeds")
     axis.set_xlabel("input-referred offset (mV)", fontsize=8)
     axis.set_ylabel("seeds", fontsize=8)
@@ -364,25 +393,26 @@ def plot_offset(run, output):
     save(pyplot, figure, output)
 
 
-def plot_phase(sweeps, output):
+def plot_phase(sweeps, corners, output):
     pyplot = pyplot_module()
     figure, axis = pyplot.subplots(figsize=PLOT_SIZE, dpi=PLOT_DPI)
-    for corner in CORNERS:
+    colour = colours(corners)
+    for corner in corners:
         points = sorted((phase, result) for (run_corner, phase), result in sweeps.items() if run_corner == corner)
         if not points:
             raise DatasheetError(f"the phase sweep has no run at {corner}")
         phases = [phase for phase, result in points if result is not None]
         errors = [max(result[0], 0.5) for _, result in points if result is not None]
-        axis.semilogy(phases, errors, "o-", markersize=3, linewidth=0.8, color=COLOURS[corner], label=corner)
+        axis.semilogy(phases, errors, "o-", markersize=3, linewidth=0.8, color=colour[corner], label=corner)
     axis.set_xlabel("CLK phase after the bit boundary (ns)", fontsize=8)
     axis.set_ylabel("bit errors (0 drawn at 0.5)", fontsize=8)
     axis.legend(fontsize=6)
     save(pyplot, figure, output)
 
 
-def phase_sweeps(folder):
+def phase_sweeps(folder, corners):
     lines = []
-    for corner in CORNERS:
+    for corner in corners:
         path = folder / f"{corner}.log"
         try:
             lines += path.read_text().splitlines()
@@ -414,20 +444,21 @@ def main(argv=None):
     args = parser.parse_args(argv)
 
     try:
+        corners, slow = lock_corners()
         values = read_values(args.run / "spec" / "values.csv")
-        specs = read_specs([Path("signoff/biax_tier.limits.toml"), Path("signoff/biax_tier.toml")])
-        table, missing = results_table(specs, values, core_benches(Path("signoff/biax_tier.toml")),
+        specs = read_specs([LOCK, CONFIG])
+        table, missing = results_table(specs, values, core_benches(CONFIG), corners, cornerless_benches(CONFIG),
                                        {"quiescent": quiescent_conditions()})
         goals = goals_table(args.run / "report.json")
-        timing = dout_timing(values)
-        tables = stream_tables(args.run)
-        sweeps = phase_sweeps(args.phase)
+        timing = dout_timing(values, slow)
+        tables = stream_tables(args.run, corners)
+        sweeps = phase_sweeps(args.phase, corners)
         folder = args.output.parent
         plot_stream(tables, folder / "datasheet_stream.png")
         plot_startup(tables, folder / "datasheet_startup.png")
-        plot_loop_gain(args.run, folder / "datasheet_loop_gain.png")
-        plot_offset(args.run, folder / "datasheet_offset.png")
-        plot_phase(sweeps, folder / "datasheet_phase.png")
+        plot_loop_gain(args.run, corners, folder / "datasheet_loop_gain.png")
+        plot_offset(args.run, corners, folder / "datasheet_offset.png")
+        plot_phase(sweeps, corners, folder / "datasheet_phase.png")
         name = args.name or f"`signoff run signoff/biax_tier.toml` on {commit_of(args.run)}"
         phase_name = args.phase_name or f"`make phase` on {commit_of(args.phase)}"
         text = args.template.read_text()

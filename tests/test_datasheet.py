@@ -2,10 +2,13 @@ from pathlib import Path
 
 import pytest
 
-from biax.datasheet import (DatasheetError, core_benches, corner_of, corners_text, deck_text, dout_timing, holds_cell,
-                            quiescent_conditions, read_values, results_table, spread, status_text)
+from biax.datasheet import (DatasheetError, core_benches, corner_of, cornerless_benches, corners_text, deck_text,
+                            dout_timing, holds_cell, lock_corners, quiescent_conditions, read_values, results_table,
+                            spread, status_text)
 
 CASES = Path(__file__).resolve().parent / "cases" / "datasheet"
+FIVE = ("tt", "ss_cold", "ss_hot", "ff_cold", "ff_hot")
+SLOW = ("ss_cold", "ss_hot")
 
 
 def test_spread_of_a_row():
@@ -42,7 +45,7 @@ def test_quiescent_row_names_its_conditions():
     specs = [{"name": "quiescent", "figure": "quiescent.iq_ua", "max": 180, "unit": "uA", "about": "quiescent current"},
              {"name": "rail_min", "figure": "stream.rail_min", "min": 1.22, "unit": "V", "about": "rail minimum"}]
     values = {"quiescent": [("tt", 183.3, "uA")], "rail_min": [("tt", 1.28, "V")]}
-    lines, missing = results_table(specs, values, set(), {"quiescent": "VRECT held at 1.55 V"})
+    lines, missing = results_table(specs, values, set(), FIVE, conditions={"quiescent": "VRECT held at 1.55 V"})
     assert missing == []
     assert lines[2].startswith("| quiescent current; VRECT held at 1.55 V |")
     assert "| 183.3 |" in lines[2] and lines[2].endswith("| missed |")
@@ -70,7 +73,7 @@ def test_quiescent_conditions_without_their_parameters_fail(case, says):
 
 def test_dout_timing_of_the_slow_corners():
     # the typical corner's 2.61 ns at the bottom of the rail lies outside the slow corners
-    timing = dout_timing(read_values(CASES / "values.csv"))
+    timing = dout_timing(read_values(CASES / "values.csv"), SLOW)
     assert timing == {"dout_stream_slow": pytest.approx(1.92), "dout_low_rail_slow": pytest.approx(2.44),
                       "dout_earliest": pytest.approx(0.81)}
 
@@ -81,7 +84,7 @@ def test_dout_timing_in_both_orders():
             "dout_change": [("ff_cold", 0.7, "ns"), ("ff_hot", 0.9, "ns")]}
     reversed_rows = {row: entries[::-1] for row, entries in rows.items()}
     for table in (rows, reversed_rows):
-        assert dout_timing(table) == {"dout_stream_slow": 2.1, "dout_low_rail_slow": 2.5, "dout_earliest": 0.7}
+        assert dout_timing(table, SLOW) == {"dout_stream_slow": 2.1, "dout_low_rail_slow": 2.5, "dout_earliest": 0.7}
 
 
 @pytest.mark.parametrize("row", ["dout_delay", "reversal_delay", "dout_change"])
@@ -89,14 +92,14 @@ def test_dout_timing_without_its_row_fails(row):
     rows = read_values(CASES / "values.csv")
     del rows[row]
     with pytest.raises(DatasheetError):
-        dout_timing(rows)
+        dout_timing(rows, SLOW)
 
 
 def test_dout_timing_without_a_slow_corner_fails():
     rows = read_values(CASES / "values.csv")
     rows["dout_delay"] = [entry for entry in rows["dout_delay"] if not entry[0].startswith("ss")]
     with pytest.raises(DatasheetError):
-        dout_timing(rows)
+        dout_timing(rows, SLOW)
 
 
 def test_garbled_values_fail():
@@ -132,21 +135,41 @@ def test_missing_include_fails():
 
 
 def test_corners_of_a_row():
-    every = [(corner, 1.0, "V") for corner in ("tt", "ss_cold", "ss_hot", "ff_cold", "ff_hot")]
-    assert corners_text(every, "schematic") == "all"
-    assert corners_text([("tt, 3sigma of 30 samples", 1.0, "V")], "schematic") == "tt"
+    every = [(corner, 1.0, "V") for corner in FIVE]
+    assert corners_text(every, FIVE) == "all"
+    assert corners_text([("tt, 3sigma of 30 samples", 1.0, "V")], FIVE) == "tt"
     gap = [("ss_hot", 1.0, "V"), ("ff_hot", 2.0, "V")]
-    assert corners_text(gap, "extracted core") == "ss_hot, ff_hot"
-    assert corners_text(gap[::-1], "extracted core") == "ss_hot, ff_hot"
-    assert corners_text([("tt", 0.2, "ns")], "place and route") == "none"
+    assert corners_text(gap, FIVE) == "ss_hot, ff_hot"
+    assert corners_text(gap[::-1], FIVE) == "ss_hot, ff_hot"
 
 
 def test_corners_of_an_unknown_corner_fail():
     with pytest.raises(DatasheetError, match="nokit_hot"):
-        corners_text([("tt", 1.0, "V"), ("nokit_hot", 1.0, "V")], "schematic")
+        corners_text([("tt", 1.0, "V"), ("nokit_hot", 1.0, "V")], FIVE)
 
 
 def test_results_table_names_the_corners():
-    specs = [{"name": "gap_rail_min", "figure": "gap.rail_min", "min": 1.22, "unit": "V", "about": "gap rail minimum"}]
-    lines, _ = results_table(specs, {"gap_rail_min": [("ff_hot", 1.25, "V"), ("ss_hot", 1.24, "V")]}, {"gap"})
+    specs = [{"name": "gap_rail_min", "figure": "gap.rail_min", "min": 1.22, "unit": "V", "about": "gap rail minimum"},
+             {"name": "hold_slack", "figure": "flow.hold_slack", "min": 0, "unit": "ns", "about": "hold slack"}]
+    values = {"gap_rail_min": [("ff_hot", 1.25, "V"), ("ss_hot", 1.24, "V")], "hold_slack": [("tt", 0.15, "ns")]}
+    lines, _ = results_table(specs, values, {"gap"}, FIVE, {"flow"})
     assert lines[2] == "| gap rail minimum | at least 1.22 | 1.24 |  | 1.25 | V | extracted core | ss_hot, ff_hot | met |"
+    assert lines[3] == "| hold slack | at least 0 | 0.15 | 0.15 | 0.15 | ns | place and route | none | met |"
+
+
+def test_corners_of_the_lock():
+    assert lock_corners(ROOT / "signoff/biax_tier.limits.toml") == (FIVE, SLOW)
+
+
+def test_corners_follow_the_lock():
+    assert lock_corners(CASES / "lock_other.toml") == (("ff_cold", "ss_hot", "tt"), ("ss_hot",))
+
+
+@pytest.mark.parametrize("case", ["lock_garbled.toml", "lock_no_process.toml", "nothing.toml"])
+def test_lock_without_its_corners_fails(case):
+    with pytest.raises(DatasheetError):
+        lock_corners(CASES / case)
+
+
+def test_benches_without_corners():
+    assert cornerless_benches("signoff/biax_tier.toml", ROOT) == {"logic", "flow"}

@@ -23,7 +23,7 @@ The datasheet, [doc/datasheet.md](doc/datasheet.md), gives the pins, the operati
 
 Every figure of the receiver is from the schematics of the power blocks, the injector and the logic (transistors with junction areas and estimated wire loads, and in the rectifier and the clamp's shunt the resistance of two contact columns and the planned straps) and from the netlist of the drawn sense-amplifier core that signoff extracts from `build/layout/sense_amp.gds` in the same run, unless it is marked model. The lock's corners are tt (driver 1.80 V, 27 C), ss_cold and ss_hot (1.62 V, -40 and 85 C, resistors and capacitors high), ff_cold and ff_hot (1.98 V, -40 and 85 C, low). The stream's CLK phase is 2.9 ns after each bit boundary.
 
-Unless a section names another run, the datasheet and the figures below are from `signoff run signoff/biax_tier.toml` in the clean-clone `.ci/run` of 3692afd, whose circuits are those of this commit. The rail's window and the reset's release are specified at the datasheet's 0.5 mA load only; a lighter load is outside its operating conditions.
+Unless a section names another run, the datasheet and the figures below are from `signoff run signoff/biax_tier.toml` in the clean-clone `.ci/run` of 3692afd, whose circuits are those of this commit.
 
 DOUT is taken by a kit flip-flop on VRAIL (sky130_fd_sc_hd__dfrtp_1, with 5 fF of wire) on the rising CLK edge after each decision's own sampling edge, and the bits over the coil are read at that flip-flop's output. Whole receiver over the coil (bench `stream`, extracted core):
 
@@ -132,7 +132,7 @@ C is each of the five corners. Every figure is from the sign-off run of 3692afd.
 | Power chain from a link stand-in, rail after release (V) | 1.22 to 1.38 | 1.295 to 1.343 | `sequence` | extracted core, schematic elsewhere | met |
 | Power delivered at 1.30 V, tt, 1.98 V driver (mW, stretch) | at least 1 | 3.71, at the end of the load ramp to 3 mA, where the rail was still in its window | `power` | extracted core, schematic elsewhere | met |
 
-The regulator's phase margin at 50 uA says that the loop is stable there, not that the rail's window holds at that load: the window and the release are specified at the 0.5 mA load only.
+The regulator's phase margin at 50 uA says that the loop is stable there, not that the rail's window holds at that load: the window and the release are specified at the 0.5 mA load only, and a lighter load is outside the datasheet's operating conditions.
 
 The drawn core has its own configuration, `signoff/sense_amp.toml`, of kind analog, with DRC, LVS and the offset row at tt on the extracted netlist. The core's output gate is a three-input NAND of the SR latch's decision, latch_p and RAIL_OK, with a tied-off twin of its latch_p inputs on latch_n. `signoff run signoff/sense_amp.toml` in the clean-clone `.ci/run` of 3692afd ended with SIGNOFF PASS: zero DRC errors, an LVS match of 43 devices and 10 ports, the extraction, the offset row met at tt (3.81 mV) and its planted layout fault caught. The layout is 61.295 x 56.75 um and is drawn by `layout/sense_amp.py`, which `make layout` runs.
 
