@@ -849,3 +849,11 @@ Quiescent window inside the rail's settling
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
 With the kept clamp the 400 ns run read 179.98 uA over 300 to 400 ns, because the rail was still rising from CLK's start (1.296 V against 1.302 V settled) and its capacitor's charge came through VRECT. The same deck run for 1 us read 175.2 to 176.0 uA in every 100 ns window from 400 ns on, and 183.1 to 183.6 uA on 22b82ad's clamp (scratch copies of the bench's run folders). The run now lasts 600 ns and averages the last 100 ns.
+
+Drawn core against the kit's front-end rules
+--------------------------------------------
+
+Resistor head contacts short of npc
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The kit's KLayout rules with the front-end group on (the kit's ``sky130A.lydrc`` with ``FEOL = true``, run by ``klayout -b`` on ``build/layout/sense_amp.gds``) found 8 licon.15 errors on 391d491: the npc over the resistor field ended 0.08 um past the top of each resistor head's poly contact, against 0.1 um, because it stopped at the head's top edge. The npc now ends 0.1 um past the contacts, the same run finds no licon.15 error, ``signoff run signoff/sense_amp.toml --only drc,lvs`` passes, and ``signoff sim signoff/sense_amp.toml offset --corner tt`` gives 3.81 mV as before.

@@ -26,6 +26,8 @@ HOLD_LEG = 12.55
 RES_PITCH = 0.6
 RES_WIDTH = 0.35
 HEAD = 2.16
+HEAD_CONTACT = 2.0   # one long poly contact across each resistor head
+NPC_ENCLOSURE = 0.1  # the kit's least enclosure of a poly contact by npc, on every side
 
 # transistor rows
 NMOS_Y = 35.6
@@ -434,7 +436,7 @@ def resistor(canvas, xs, top, height, links, flip):
         canvas.box("polyres", flip(a - half), y1, flip(b + half), y2)
     for x in (xs[0], xs[-1]):
         canvas.box("poly", flip(x - half), top, flip(x + half), top + HEAD)
-        canvas.centred("licon", flip(x), top + HEAD / 2, 0.19, 2.0)
+        canvas.centred("licon", flip(x), top + HEAD / 2, 0.19, HEAD_CONTACT)
 
 
 def passives(canvas, hold_x, vss_y, vref_drop, right):
@@ -517,7 +519,8 @@ def passives(canvas, hold_x, vss_y, vref_drop, right):
     left = outer - 0.175 - 0.4
     canvas.box("rpm", left, RES_BOTTOM - 0.4, 2 * AXIS - left, head_top + 0.2)
     canvas.box("psdm", left, RES_BOTTOM - 0.4, 2 * AXIS - left, head_top + 0.2)
-    canvas.box("npc", left + 0.2, RES_BOTTOM - 0.2, 2 * AXIS - left - 0.2, head_top)
+    npc_top = top + (HEAD + HEAD_CONTACT) / 2 + NPC_ENCLOSURE
+    canvas.box("npc", left + 0.2, RES_BOTTOM - 0.2, 2 * AXIS - left - 0.2, npc_top)
     return vref_y
 
 
