@@ -27,6 +27,7 @@ RES_PITCH = 0.6
 RES_WIDTH = 0.35
 HEAD = 2.16
 HEAD_CONTACT = 2.0   # one long poly contact across each resistor head
+LICON = 0.17         # the kit's square contact
 NPC_ENCLOSURE = 0.1  # the kit's least enclosure of a poly contact by npc, on every side
 
 # transistor rows
@@ -150,7 +151,8 @@ class Row:
                 self.contact(x + span / 2, width, item)
             x += span
         head_y = self.head_y(width)
-        canvas.box("npc", heads[0] - 0.285, head_y - 0.185, heads[-1] + 0.285, head_y + 0.185)
+        npc_half = LICON / 2 + NPC_ENCLOSURE
+        canvas.box("npc", heads[0] - 0.285, head_y - npc_half, heads[-1] + 0.285, head_y + npc_half)
         (self.lvt_spans if lvt else self.std_spans).append((x0, x0 + total, width))
         self.spans.append((x0, x0 + total, width))
         if well is not None:
@@ -174,7 +176,7 @@ class Row:
         else:
             canvas.box("poly", x, head_y, x + length, y0 + width + 0.13)
         canvas.centred("poly", centre, head_y, head, 0.37)
-        canvas.centred("licon", centre, head_y, 0.17, 0.17)
+        canvas.centred("licon", centre, head_y, LICON, LICON)
         canvas.centred("li", centre, head_y, 0.33, 0.33)
         canvas.mcon(centre, head_y)
         self.terminals.append((net, centre, head_y))
@@ -186,7 +188,7 @@ class Row:
         first = y0 + width / 2 - (count - 1) * 0.34 / 2
         ys = [first + 0.34 * k for k in range(count)]
         for y in ys:
-            canvas.centred("licon", x, y, 0.17, 0.17)
+            canvas.centred("licon", x, y, LICON, LICON)
         bottom, top = ys[0] - 0.165, ys[-1] + 0.165
         if net == self.rail:
             if self.kind == "n":
@@ -250,7 +252,7 @@ class Row:
             canvas.box("li", start, low, end, high)
             x = start + 0.3
             while x < end - 0.3 + 1e-6:
-                canvas.centred("licon", x, (low + high) / 2, 0.17, 0.17)
+                canvas.centred("licon", x, (low + high) / 2, LICON, LICON)
                 if rail:
                     canvas.centred("mcon", x, (low + high) / 2, 0.17, 0.17)
                 x += 0.5
